@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed against the specification and the locked limits before circuit work,
+by reading and hand calculation. Each case below was found that way and then fixed in the
+plan. A later reading of the plan added case R9. The last column names the bench that now
+covers the case, or says that nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With VAUX at 0 V an enable from the VAUX domain would hold the aux oscillator off, so
+       the aux pump never clocks and cold start never begins.
+     - blocks cold start
+     - osc_aux runs from VPD and has an active-high STOP with a weak pull-down in the VPD
+       domain, so an unpowered VAUX domain lets it run.
+     - ``coldstart`` prints ``t_clk_ms``, the first aux clock edge.
+   * - R2
+     - Without an input capacitor the main pump's charge packets swing VPD by volts, far
+       from the maximum-power point.
+     - blocks efficiency
+     - CIN of 1 nF (MIM) on VPD inside the core.
+     - ``efficiency`` prints ``vpd_mean_v``, ``vmpp_v`` and ``vpd_ripple_mv``.
+   * - R3
+     - A plain inverter after a subthreshold detector stage draws hundreds of nA when VPD
+       sits on a trigger, which breaks the always-on row and collapses VAUX.
+     - blocks always-on draw and efficiency
+     - Each detector ends in a current-starved regenerative stage with a few mV of
+       hysteresis.
+     - ``alwayson`` prints ``p_nw`` and the peak draw while VPD sweeps each trigger.
+   * - R4
+     - With VPD near LD370, BRIGHT moved VL to 1.4 V, the main-enable latch cleared and the
+       regions flipped at the clock rate.
+     - blocks typical efficiency
+     - The latch clears only under the brown-out level, BRIGHT is hysteretic (set above
+       LD370, cleared under LD310) and moves only the aux window, and the tt photodiode
+       puts 1 uW at 0.395 V in the middle of WR4.
+     - ``ramp`` counts latch clears and region changes on a slow light ramp (printed rows
+       ``ramp_latch_clears`` and ``ramp_region_changes``). The region decode itself has no
+       hysteresis yet, which is listed as open.
+   * - R5
+     - At ff_hot the calibration logic's leakage and the lvt bias currents, all on VAUX,
+       eat the 100 nW of a cold start.
+     - blocks cold start and efficiency at ff_hot
+     - The calibration logic sits behind a header and the code bits in long-channel latches
+       in detector_bank. The always-on bias is bounded at ff_hot.
+     - ``coldstart`` and ``efficiency`` at ff_hot. The calibration logic and its header
+       are not built yet.
+   * - R6
+     - The aux pump, sized only for cold start, cannot carry the running load on VAUX, so
+       the main pump is off most of the time.
+     - degrades efficiency
+     - The aux pump is sized for at least 60 nA at 1.1 V from the tt operating point.
+     - ``efficiency`` prints ``vaux_min_v`` and ``main_duty_pct``.
+   * - R7
+     - A truncating 4-bit search ends up to a whole LSB from the tap, and a small LSB cannot
+       cover the untrimmed spread.
+     - blocks trigger rows
+     - A half-LSB leg is on during the search, so the result rounds. LSB about 8 mV, and the
+       untrimmed spread is held inside the trim range.
+     - ``trim`` over 16 mismatch samples at every corner, untrimmed error printed.
+   * - R8
+     - Without a handshake the search can run before the host reference is up and keep bad
+       codes.
+     - degrades yield
+     - CAL_REQ out and CAL_GO in, and no search without CAL_GO.
+     - Not covered yet. It needs the calibration logic and its bench, which come later.
+   * - R9
+     - In dim light at ff_hot the aux pump restarts at VL (1.1 V), which was also where the
+       main-enable latch cleared. The main pump then stayed off until VAUX was back at VH,
+       about two thirds of the time, and 30% efficiency fell to about 10%.
+     - degrades efficiency
+     - vlvh_detector has a third output, ABOVE_MIN at 1.0 V in both modes, under the dim
+       VL. Only that brown-out level clears the latch.
+     - ``latch`` walks VAUX through two dim cycles and a brown-out, and prints
+       ``dim_clears`` (row ``main_enable_dim``) and ``brownout_clears``.

@@ -1,0 +1,185 @@
+"""Whole-harvester runs: the bench photodiode sized at the corner, then the core."""
+
+from pathlib import Path
+
+from hiplux import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIGGERS = (250, 310, 370, 420)
+MID_CODE = 8
+
+# The efficiency, aux-rail and model benches share one photodiode area: 2e6 units of the
+# kit junction put 1 uW at 0.395 V at tt, 27 C.
+UNITS = 2e6
+
+
+def photodiode_deck(power, units, iph_guess):
+    return f"""* photodiode sizing
+{ngspice.corner_header()}
+.include {ROOT / 'benches' / 'photodiode.spice'}
+.param iph={iph_guess} units={units}
+xpd vpd 0 photodiode iph={{iph}} units={{units}} rise=1u
+vsweep vpd 0 0
+.control
+set num_threads=1
+let target = {power}
+let iset = {iph_guess}
+repeat 5
+  alterparam iph = $&iset
+  reset
+  dc vsweep 0.05 0.7 0.001
+  let p = v(vpd)*i(vsweep)
+  meas dc pmax max p
+  let iset = iset * target / pmax
+end
+meas dc vmpp max_at p
+echo "iph = $&iset"
+echo "pmpp = $&pmax"
+echo "vmpp = $&vmpp"
+.endc
+.end
+"""
+
+
+def size_photodiode(workdir, power, units=UNITS):
+    """Photocurrent that gives the photodiode exactly `power` at its maximum-power point."""
+    figures = ngspice.run(photodiode_deck(power, units, power / 0.4), workdir, "photodiode",
+                          expect=("iph", "pmpp", "vmpp"))
+    if abs(figures["pmpp"] / power - 1) > 0.01:
+        raise ngspice.SimulationError(f"photodiode sizing missed: {figures['pmpp']} W for {power} W")
+    return figures
+
+
+def open_circuit_deck(power, voc, temp):
+    thermal = 1.08 * 8.617e-5 * (temp + 273.15)
+    return f"""* photodiode sizing by open-circuit voltage
+{ngspice.corner_header()}
+.include {ROOT / 'benches' / 'photodiode.spice'}
+.param iph=1e-7 units=1e6
+xopen vopen 0 photodiode iph={{iph}} units={{units}} rise=1u
+xload vload 0 photodiode iph={{iph}} units={{units}} rise=1u
+vsweep vload 0 0
+.control
+set num_threads=1
+let iset = 1e-7
+let vcheck = 0
+repeat 8
+  alterparam iph = $&iset
+  reset
+  op
+  let iset = iset * exp(({voc} - v(vopen)) / {thermal})
+end
+alterparam iph = $&iset
+reset
+op
+let vcheck = v(vopen)
+dc vsweep 0.02 0.7 0.001
+let p = v(vload)*i(vsweep)
+meas dc pmax max p
+meas dc vmpp max_at p
+let scale = {power} / pmax
+echo "voc = $&vcheck"
+echo "iph = $&iset"
+echo "units = $&scale"
+echo "vmpp = $&vmpp"
+.endc
+.end
+"""
+
+
+def size_open_circuit(workdir, power, voc, temp):
+    """Photocurrent and junction units for `power` at the maximum-power point and open circuit at voc."""
+    figures = ngspice.run(open_circuit_deck(power, voc, temp), workdir, "photodiode",
+                          expect=("voc", "iph", "units", "vmpp"))
+    if abs(figures["voc"] - voc) > 1e-3:
+        raise ngspice.SimulationError(f"open-circuit voltage {figures['voc']} V, wanted {voc} V")
+    scale = figures["units"]
+    return {"iph": figures["iph"] * scale, "units": 1e6 * scale, "vmpp": figures["vmpp"],
+            "pmpp": power}
+
+
+def code_pins(codes):
+    lines = []
+    for trigger in TRIGGERS:
+        code = codes[trigger]
+        if not 0 <= code <= 15:
+            raise ValueError(f"code {code} for LD{trigger} is out of range")
+        for bit in range(4):
+            rail = "vaux" if (code >> bit) & 1 else "0"
+            lines.append(f"rcode{trigger}_{bit} t{trigger}_{bit} {rail} 100k")
+    return "\n".join(lines)
+
+
+CORE_PINS = ("vpd vout vaux vhost 0 wr0 wr1 wr2 wr3 cal cal_sel half load div_en "
+             + " ".join(f"t{trigger}_{bit}" for trigger in TRIGGERS for bit in range(4)))
+
+SIGNALS = {
+    "vpd": "v(vpd)", "iout": "i(vreservoir)", "vaux": "v(vaux)", "main_en": "v(xcore.main_en)",
+    "stop": "v(xcore.stop)", "above_vh": "v(xcore.above_vh)", "ph1a": "v(xcore.ph1a)",
+    "above_vl": "v(xcore.above_vl)", "above_min": "v(xcore.above_min)", "bright": "v(xcore.bright)",
+    "vmax": "v(xcore.vmax)", "ph1m": "v(xcore.ph1m)", "en_b": "v(xcore.xcontrol.en_b)",
+    "below_min": "v(xcore.xcontrol.below_min)",
+    "wr0": "v(wr0)", "wr1": "v(wr1)", "wr2": "v(wr2)", "wr3": "v(wr3)",
+}
+RUNNING = ("vpd", "iout", "vaux", "main_en", "stop", "wr0", "wr1", "wr2", "wr3")
+
+
+def harvester_deck(light, codes, tstop, data, names=RUNNING, stop_when=None):
+    """The core with the bench photodiode, VOUT held at vdd from time zero, codes as pins.
+
+    light is the photodiode's instance line (and any source of its own); stop_when, if
+    given, is an ngspice condition that ends the transient early.
+    """
+    save = " ".join(SIGNALS[name] for name in names)
+    stop = f"stop when {stop_when}\n" if stop_when else ""
+    return f"""* harvester
+{ngspice.corner_header()}
+.include {ROOT / 'spice' / 'hiplux_core.spice'}
+.include {ROOT / 'benches' / 'photodiode.spice'}
+{light}
+
+* reservoir and host reference through their source resistance
+vreservoir vres 0 {{vdd}}
+rreservoir vres vout 1
+vhostref vhs 0 {{vhost}}
+rhost vhs vhost 10k
+
+* calibration pins idle, codes as pins
+rcal cal 0 100k
+rcalsel cal_sel 0 100k
+rhalf half 0 100k
+rdiv div_en 0 100k
+rload load vaux 100k
+{code_pins(codes)}
+
+* macro outputs into a host input each
+cwr0 wr0 0 10f
+cwr1 wr1 0 10f
+cwr2 wr2 0 10f
+cwr3 wr3 0 10f
+
+xcore {CORE_PINS} hiplux_core
+
+* Gear integration: trapezoidal steps of microseconds rang on the oscillator edges
+.options method=gear
+.control
+set num_threads=1
+save {save}
+{stop}tran 200n {tstop:g} 0 1u uic
+wrdata {data} {save}
+echo "sim_done = 1"
+.endc
+.end
+"""
+
+
+def step_light(iph, units=UNITS):
+    return f"xpd vpd 0 photodiode iph={iph:g} units={units:g} rise=10u"
+
+
+def run(workdir, light, codes, tstop, name="harvester", names=RUNNING, stop_when=None):
+    workdir = Path(workdir)
+    data = workdir / f"{name}.txt"
+    deck = harvester_deck(light, codes, tstop, data.name, names, stop_when)
+    ngspice.run(deck, workdir, name, expect=("sim_done",))
+    return measure.load_columns(data, names)

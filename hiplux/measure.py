@@ -1,0 +1,79 @@
+"""Waveform measurements shared by the harvester benches."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def load_columns(path, names):
+    """Read an ngspice wrdata file written as time/value pairs, one pair per name."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise MeasurementError(f"cannot read {path}: {exc}") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path}: expected {2 * len(names)} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def _window(time, values, start, stop):
+    if not start < stop:
+        raise MeasurementError(f"empty window {start}..{stop}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start}..{stop} outside {time[0]}..{time[-1]}")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, values)
+    return t, v
+
+
+def average(time, values, start, stop):
+    t, v = _window(time, values, start, stop)
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def peak_to_peak(time, values, start, stop):
+    _, v = _window(time, values, start, stop)
+    return float(v.max() - v.min())
+
+
+def minimum(time, values, start, stop):
+    _, v = _window(time, values, start, stop)
+    return float(v.min())
+
+
+def maximum(time, values, start, stop):
+    _, v = _window(time, values, start, stop)
+    return float(v.max())
+
+
+def crossings(time, values, level, edge="rise"):
+    """Times where values cross level, linearly interpolated; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"unknown edge {edge!r}")
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def duty(time, values, level, start, stop):
+    """Share of the window during which values are above level."""
+    t, v = _window(time, values, start, stop)
+    return average(t, (v > level).astype(float), start, stop)
+
+
+def edges(time, values, level):
+    """Number of crossings of level in either direction."""
+    return len(crossings(time, values, level, "rise")) + len(crossings(time, values, level, "fall"))

@@ -1,0 +1,64 @@
+"""Batch ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = re.compile(r"(?i)^(error|.*\bfatal\b|.*simulation interrupted|.*doAnalyses: )")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a log; a later line of the same name wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if FATAL.match(line.strip()):
+            raise SimulationError(line.strip())
+
+
+def corner_header():
+    """The models, corner, seed and parameters that signoff writes for this run."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return Path(header).read_text() + "\n.include " + str(Path(netlist).resolve()) + "\n"
+
+
+def run(deck, workdir, name, expect=(), timeout=3600):
+    """Run one deck in batch mode; return its printed figures.
+
+    A non-zero exit, an error line or a missing expected figure raises SimulationError.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: no result after {timeout} s") from exc
+    log = done.stdout + done.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}")
+    check_log(log)
+    figures = parse_figures(log)
+    missing = [key for key in expect if key.lower() not in figures]
+    if missing:
+        raise SimulationError(f"{name}: no value for {', '.join(missing)}")
+    return figures

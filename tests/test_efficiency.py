@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from hiplux import efficiency, measure
+
+
+def run(enable_at=1e-3, stop=5e-3, iout=0.4e-6, aux_period=0.5e-3):
+    time = np.linspace(0, stop, 50001)
+    vaux = 1.5 + 0.1 * np.sign(np.sin(2 * np.pi * time / aux_period))
+    signals = {
+        "vaux": vaux,
+        "main_en": np.where(time > enable_at, vaux, 0.0),
+        "iout": np.where(time > enable_at, iout, -1e-9),
+        "vpd": 0.395 + 0.01 * np.sin(2 * np.pi * 30e3 * time),
+        "stop": np.where(np.sin(2 * np.pi * time / aux_period) > 0, vaux, 0.0),
+    }
+    return time, signals
+
+
+def test_efficiency_of_known_output():
+    time, signals = run()
+    result = efficiency.figures(time, signals, vdd=1.2, pmpp=1e-6, vmpp=0.395)
+    assert result["eff_pct"] == pytest.approx(48.0, rel=1e-3)
+    assert result["vpd_ripple_mv"] == pytest.approx(20.0, rel=0.02)
+    assert result["vpd_mean_v"] == pytest.approx(0.395, abs=1e-3)
+    assert result["vaux_min_v"] == pytest.approx(1.4, abs=1e-6)
+    assert result["main_duty_pct"] == pytest.approx(100.0)
+    assert result["t_enable_ms"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_window_starts_after_settling_on_aux_cycles():
+    time, signals = run(enable_at=1e-3)
+    t_enable, start, stop = efficiency.steady_window(time, signals)
+    assert t_enable == pytest.approx(1e-3, abs=1e-6)
+    assert start == pytest.approx(2.25e-3, abs=1e-6)
+    assert stop == pytest.approx(4.75e-3, abs=1e-6)
+
+
+def test_window_without_aux_cycles_runs_to_the_end():
+    time, signals = run(enable_at=1e-3)
+    signals["stop"] = np.zeros_like(time)
+    _, start, stop = efficiency.steady_window(time, signals)
+    assert start == pytest.approx(1e-3 + efficiency.SETTLE, abs=1e-6)
+    assert stop == time[-1]
+
+
+def test_duty_counts_the_main_enable_off_time():
+    time, signals = run()
+    signals["main_en"] = np.where((time > 1e-3) & ((time % 0.5e-3) < 0.375e-3), signals["vaux"], 0.0)
+    signals["main_en"][time < 1e-3] = 0
+    signals["main_en"][(time > 1e-3) & (time < 1.01e-3)] = 1.5
+    result = efficiency.figures(time, signals, vdd=1.2, pmpp=1e-6, vmpp=0.395)
+    assert result["main_duty_pct"] == pytest.approx(75.0, abs=1.0)
+
+
+def test_never_enabled_fails():
+    time, signals = run()
+    signals["main_en"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasurementError):
+        efficiency.figures(time, signals, vdd=1.2, pmpp=1e-6, vmpp=0.395)
+
+
+def test_enabled_too_late_fails():
+    time, signals = run(enable_at=4.5e-3)
+    with pytest.raises(measure.MeasurementError):
+        efficiency.figures(time, signals, vdd=1.2, pmpp=1e-6, vmpp=0.395)
