@@ -21,9 +21,8 @@ def main():
     for t in TRIGGERS:
         print(f"LD{t}: code {codes[t]}, trigger {trimmed[t] * 1000:.2f} mV, at mid-scale {untrimmed[t] * 1000:.2f} mV",
               file=sys.stderr)
-    for t in TRIGGERS:
-        print(f"err{t}_mv = {(trimmed[t] - t / 1000) * 1000:.4f}")
-    print(f"untrimmed_mv = {max(abs(untrimmed[t] - t / 1000) for t in TRIGGERS) * 1000:.4f}")
+    for name, value in trim.figures(trimmed, untrimmed).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

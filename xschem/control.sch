@@ -136,113 +136,118 @@ C {lab_pin.sym} 2060 750 0 1 {name=l79 sig_type=std_logic lab=BR_SET}
 C {sky130_stdcells/nor2_1.sym} 2500 750 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2440 730 0 0 {name=l80 sig_type=std_logic lab=WR1}
 C {lab_pin.sym} 2440 770 0 0 {name=l81 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 2560 750 0 1 {name=l82 sig_type=std_logic lab=BR_RST}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1000 0 0 {name=MPBRa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l83 sig_type=std_logic lab=BR_m}
-C {lab_pin.sym} -20 1000 0 0 {name=l84 sig_type=std_logic lab=BR_RST}
-C {lab_pin.sym} 20 970 0 1 {name=l85 sig_type=std_logic lab=VAUX}
-C {lab_pin.sym} 20 1000 0 1 {name=l86 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1000 0 0 {name=MPBRb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 520 1030 0 1 {name=l87 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 480 1000 0 0 {name=l88 sig_type=std_logic lab=BRIGHT_B}
-C {lab_pin.sym} 520 970 0 1 {name=l89 sig_type=std_logic lab=BR_m}
-C {lab_pin.sym} 520 1000 0 1 {name=l90 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MNBRa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 1 {name=l91 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 980 1000 0 0 {name=l92 sig_type=std_logic lab=BR_RST}
-C {lab_pin.sym} 1020 1030 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 1000 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MNBRb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l95 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 1480 1000 0 0 {name=l96 sig_type=std_logic lab=BRIGHT_B}
-C {lab_pin.sym} 1520 1030 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 1000 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=CBR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 970 0 0 {name=l99 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 2000 1030 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 1000 0 0 {name=MPBRBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2520 1030 0 1 {name=l101 sig_type=std_logic lab=BRB_m}
-C {lab_pin.sym} 2480 1000 0 0 {name=l102 sig_type=std_logic lab=BR_SET}
-C {lab_pin.sym} 2520 970 0 1 {name=l103 sig_type=std_logic lab=VAUX}
-C {lab_pin.sym} 2520 1000 0 1 {name=l104 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1250 0 0 {name=MPBRBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 1280 0 1 {name=l105 sig_type=std_logic lab=BRIGHT_B}
-C {lab_pin.sym} -20 1250 0 0 {name=l106 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 20 1220 0 1 {name=l107 sig_type=std_logic lab=BRB_m}
-C {lab_pin.sym} 20 1250 0 1 {name=l108 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1250 0 0 {name=MNBRBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1220 0 1 {name=l109 sig_type=std_logic lab=BRIGHT_B}
-C {lab_pin.sym} 480 1250 0 0 {name=l110 sig_type=std_logic lab=BR_SET}
-C {lab_pin.sym} 520 1280 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 1250 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=MNBRBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1220 0 1 {name=l113 sig_type=std_logic lab=BRIGHT_B}
-C {lab_pin.sym} 980 1250 0 0 {name=l114 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 1020 1280 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 1250 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CBRB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 0 {name=l117 sig_type=std_logic lab=BRIGHT_B}
-C {lab_pin.sym} 1500 1280 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sky130_stdcells/inv_1.sym} 2000 1250 0 0 {name=xk7 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 1250 0 0 {name=l119 sig_type=std_logic lab=WR0}
-C {lab_pin.sym} 2040 1250 0 1 {name=l120 sig_type=std_logic lab=K7}
-T {gain 7x below LD250} 2060 1190 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2500 1250 0 0 {name=xk6 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2460 1250 0 0 {name=l121 sig_type=std_logic lab=WR1}
-C {lab_pin.sym} 2540 1250 0 1 {name=l122 sig_type=std_logic lab=K6}
-C {sky130_stdcells/inv_1.sym} 0 1500 0 0 {name=xk5 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 1500 0 0 {name=l123 sig_type=std_logic lab=WR2}
-C {lab_pin.sym} 40 1500 0 1 {name=l124 sig_type=std_logic lab=K5}
-C {sky130_stdcells/buf_1.sym} 500 1500 0 0 {name=xw2b VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 1500 0 0 {name=l125 sig_type=std_logic lab=K5}
-C {lab_pin.sym} 540 1500 0 1 {name=l126 sig_type=std_logic lab=WR2_B}
-C {sky130_stdcells/buf_1.sym} 1000 1500 0 0 {name=xg7 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 960 1500 0 0 {name=l127 sig_type=std_logic lab=K7}
-C {lab_pin.sym} 1040 1500 0 1 {name=l128 sig_type=std_logic lab=G7}
-C {sky130_stdcells/nor2_1.sym} 1500 1500 0 0 {name=xg6 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1440 1480 0 0 {name=l129 sig_type=std_logic lab=K7}
-C {lab_pin.sym} 1440 1520 0 0 {name=l130 sig_type=std_logic lab=WR1}
-C {lab_pin.sym} 1560 1500 0 1 {name=l131 sig_type=std_logic lab=G6}
-C {sky130_stdcells/nor2_1.sym} 2000 1500 0 0 {name=xg5 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1940 1480 0 0 {name=l132 sig_type=std_logic lab=K6}
-C {lab_pin.sym} 1940 1520 0 0 {name=l133 sig_type=std_logic lab=WR2}
-C {lab_pin.sym} 2060 1500 0 1 {name=l134 sig_type=std_logic lab=G5}
-C {sky130_stdcells/buf_1.sym} 2500 1500 0 0 {name=xg4 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2460 1500 0 0 {name=l135 sig_type=std_logic lab=WR2}
-C {lab_pin.sym} 2540 1500 0 1 {name=l136 sig_type=std_logic lab=G4}
-C {sky130_stdcells/buf_1.sym} 0 1750 0 0 {name=xc1 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 1750 0 0 {name=l137 sig_type=std_logic lab=WR1}
-C {lab_pin.sym} 40 1750 0 1 {name=l138 sig_type=std_logic lab=C1}
-T {C1: 100 pF more per stage from WR3 up} 60 1690 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 500 1750 0 0 {name=xc0 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 440 1730 0 0 {name=l139 sig_type=std_logic lab=G6}
-C {lab_pin.sym} 440 1770 0 0 {name=l140 sig_type=std_logic lab=WR2}
-C {lab_pin.sym} 560 1750 0 1 {name=l141 sig_type=std_logic lab=C0}
-T {C0: 50 pF more in WR2, WR4 and WR5} 560 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1750 0 0 {name=MPA L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1780 0 1 {name=l142 sig_type=std_logic lab=VMAX}
-C {lab_pin.sym} 980 1750 0 0 {name=l143 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1020 1720 0 1 {name=l144 sig_type=std_logic lab=VAUX}
-C {lab_pin.sym} 1020 1750 0 1 {name=l145 sig_type=std_logic lab=VMAX}
-T {VMAX = higher of VAUX and VOUT} 1060 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MPO L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1780 0 1 {name=l146 sig_type=std_logic lab=VMAX}
-C {lab_pin.sym} 1480 1750 0 0 {name=l147 sig_type=std_logic lab=VAUX}
-C {lab_pin.sym} 1520 1720 0 1 {name=l148 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 1520 1750 0 1 {name=l149 sig_type=std_logic lab=VMAX}
-C {capa.sym} 2000 1750 0 0 {name=CW0 m=1 value=10f footprint=1206 device="estimated parasitic"}
-C {lab_pin.sym} 2000 1720 0 0 {name=l150 sig_type=std_logic lab=STOP}
-C {lab_pin.sym} 2000 1780 0 0 {name=l151 sig_type=std_logic lab=VSS}
-T {estimated wire} 2060 1690 0 0 0.2 0.2 {}
-C {capa.sym} 2500 1750 0 0 {name=CW1 m=1 value=10f footprint=1206 device="estimated parasitic"}
-C {lab_pin.sym} 2500 1720 0 0 {name=l152 sig_type=std_logic lab=MAIN_EN}
-C {lab_pin.sym} 2500 1780 0 0 {name=l153 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2000 0 0 {name=CW2 m=1 value=10f footprint=1206 device="estimated parasitic"}
-C {lab_pin.sym} 0 1970 0 0 {name=l154 sig_type=std_logic lab=BRIGHT}
-C {lab_pin.sym} 0 2030 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {capa.sym} 500 2000 0 0 {name=CW3 m=1 value=5f footprint=1206 device="estimated parasitic"}
-C {lab_pin.sym} 500 1970 0 0 {name=l156 sig_type=std_logic lab=BELOW_MIN}
-C {lab_pin.sym} 500 2030 0 0 {name=l157 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 2000 0 0 {name=CW4 m=1 value=5f footprint=1206 device="estimated parasitic"}
-C {lab_pin.sym} 1000 1970 0 0 {name=l158 sig_type=std_logic lab=BELOW_VL}
-C {lab_pin.sym} 1000 2030 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 750 0 1 {name=l82 sig_type=std_logic lab=BR_DIM}
+C {sky130_stdcells/or2_1.sym} 0 1000 0 0 {name=xcold VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 980 0 0 {name=l83 sig_type=std_logic lab=BR_DIM}
+C {lab_pin.sym} -60 1020 0 0 {name=l84 sig_type=std_logic lab=EN_B}
+C {lab_pin.sym} 60 1000 0 1 {name=l85 sig_type=std_logic lab=BR_RST}
+T {held dim until the first VH: bright VH is out of reach at cold start} 60 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1000 0 0 {name=MPBRa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 520 1030 0 1 {name=l86 sig_type=std_logic lab=BR_m}
+C {lab_pin.sym} 480 1000 0 0 {name=l87 sig_type=std_logic lab=BR_RST}
+C {lab_pin.sym} 520 970 0 1 {name=l88 sig_type=std_logic lab=VAUX}
+C {lab_pin.sym} 520 1000 0 1 {name=l89 sig_type=std_logic lab=VAUX}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 1000 0 0 {name=MPBRb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 1030 0 1 {name=l90 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 980 1000 0 0 {name=l91 sig_type=std_logic lab=BRIGHT_B}
+C {lab_pin.sym} 1020 970 0 1 {name=l92 sig_type=std_logic lab=BR_m}
+C {lab_pin.sym} 1020 1000 0 1 {name=l93 sig_type=std_logic lab=VAUX}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MNBRa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l94 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 1480 1000 0 0 {name=l95 sig_type=std_logic lab=BR_RST}
+C {lab_pin.sym} 1520 1030 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1000 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=MNBRb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 1 {name=l98 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 1980 1000 0 0 {name=l99 sig_type=std_logic lab=BRIGHT_B}
+C {lab_pin.sym} 2020 1030 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1000 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1000 0 0 {name=CBR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 970 0 0 {name=l102 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 2500 1030 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1250 0 0 {name=MPBRBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 20 1280 0 1 {name=l104 sig_type=std_logic lab=BRB_m}
+C {lab_pin.sym} -20 1250 0 0 {name=l105 sig_type=std_logic lab=BR_SET}
+C {lab_pin.sym} 20 1220 0 1 {name=l106 sig_type=std_logic lab=VAUX}
+C {lab_pin.sym} 20 1250 0 1 {name=l107 sig_type=std_logic lab=VAUX}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1250 0 0 {name=MPBRBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 520 1280 0 1 {name=l108 sig_type=std_logic lab=BRIGHT_B}
+C {lab_pin.sym} 480 1250 0 0 {name=l109 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 520 1220 0 1 {name=l110 sig_type=std_logic lab=BRB_m}
+C {lab_pin.sym} 520 1250 0 1 {name=l111 sig_type=std_logic lab=VAUX}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=MNBRBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 1 {name=l112 sig_type=std_logic lab=BRIGHT_B}
+C {lab_pin.sym} 980 1250 0 0 {name=l113 sig_type=std_logic lab=BR_SET}
+C {lab_pin.sym} 1020 1280 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1250 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MNBRBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 1 {name=l116 sig_type=std_logic lab=BRIGHT_B}
+C {lab_pin.sym} 1480 1250 0 0 {name=l117 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 1520 1280 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1250 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1250 0 0 {name=CBRB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1220 0 0 {name=l120 sig_type=std_logic lab=BRIGHT_B}
+C {lab_pin.sym} 2000 1280 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 2500 1250 0 0 {name=xk7 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2460 1250 0 0 {name=l122 sig_type=std_logic lab=WR0}
+C {lab_pin.sym} 2540 1250 0 1 {name=l123 sig_type=std_logic lab=K7}
+T {gain 7x below LD250} 2560 1190 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 1500 0 0 {name=xk6 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1500 0 0 {name=l124 sig_type=std_logic lab=WR1}
+C {lab_pin.sym} 40 1500 0 1 {name=l125 sig_type=std_logic lab=K6}
+C {sky130_stdcells/inv_1.sym} 500 1500 0 0 {name=xk5 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 460 1500 0 0 {name=l126 sig_type=std_logic lab=WR2}
+C {lab_pin.sym} 540 1500 0 1 {name=l127 sig_type=std_logic lab=K5}
+C {sky130_stdcells/buf_1.sym} 1000 1500 0 0 {name=xw2b VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 960 1500 0 0 {name=l128 sig_type=std_logic lab=K5}
+C {lab_pin.sym} 1040 1500 0 1 {name=l129 sig_type=std_logic lab=WR2_B}
+C {sky130_stdcells/buf_1.sym} 1500 1500 0 0 {name=xg7 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1460 1500 0 0 {name=l130 sig_type=std_logic lab=K7}
+C {lab_pin.sym} 1540 1500 0 1 {name=l131 sig_type=std_logic lab=G7}
+C {sky130_stdcells/nor2_1.sym} 2000 1500 0 0 {name=xg6 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1940 1480 0 0 {name=l132 sig_type=std_logic lab=K7}
+C {lab_pin.sym} 1940 1520 0 0 {name=l133 sig_type=std_logic lab=WR1}
+C {lab_pin.sym} 2060 1500 0 1 {name=l134 sig_type=std_logic lab=G6}
+C {sky130_stdcells/nor2_1.sym} 2500 1500 0 0 {name=xg5 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2440 1480 0 0 {name=l135 sig_type=std_logic lab=K6}
+C {lab_pin.sym} 2440 1520 0 0 {name=l136 sig_type=std_logic lab=WR2}
+C {lab_pin.sym} 2560 1500 0 1 {name=l137 sig_type=std_logic lab=G5}
+C {sky130_stdcells/buf_1.sym} 0 1750 0 0 {name=xg4 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1750 0 0 {name=l138 sig_type=std_logic lab=WR2}
+C {lab_pin.sym} 40 1750 0 1 {name=l139 sig_type=std_logic lab=G4}
+C {sky130_stdcells/buf_1.sym} 500 1750 0 0 {name=xc1 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 460 1750 0 0 {name=l140 sig_type=std_logic lab=WR1}
+C {lab_pin.sym} 540 1750 0 1 {name=l141 sig_type=std_logic lab=C1}
+T {C1: 100 pF more per stage from WR3 up} 560 1690 0 0 0.2 0.2 {}
+C {sky130_stdcells/or2_1.sym} 1000 1750 0 0 {name=xc0 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 940 1730 0 0 {name=l142 sig_type=std_logic lab=G6}
+C {lab_pin.sym} 940 1770 0 0 {name=l143 sig_type=std_logic lab=WR2}
+C {lab_pin.sym} 1060 1750 0 1 {name=l144 sig_type=std_logic lab=C0}
+T {C0: 50 pF more in WR2, WR4 and WR5} 1060 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MPA L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1780 0 1 {name=l145 sig_type=std_logic lab=VMAX}
+C {lab_pin.sym} 1480 1750 0 0 {name=l146 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 1520 1720 0 1 {name=l147 sig_type=std_logic lab=VAUX}
+C {lab_pin.sym} 1520 1750 0 1 {name=l148 sig_type=std_logic lab=VMAX}
+T {VMAX = higher of VAUX and VOUT} 1560 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1750 0 0 {name=MPO L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1780 0 1 {name=l149 sig_type=std_logic lab=VMAX}
+C {lab_pin.sym} 1980 1750 0 0 {name=l150 sig_type=std_logic lab=VAUX}
+C {lab_pin.sym} 2020 1720 0 1 {name=l151 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 2020 1750 0 1 {name=l152 sig_type=std_logic lab=VMAX}
+C {capa.sym} 2500 1750 0 0 {name=CW0 m=1 value=10f footprint=1206 device="estimated parasitic"}
+C {lab_pin.sym} 2500 1720 0 0 {name=l153 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 2500 1780 0 0 {name=l154 sig_type=std_logic lab=VSS}
+T {estimated wire} 2560 1690 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=CW1 m=1 value=10f footprint=1206 device="estimated parasitic"}
+C {lab_pin.sym} 0 1970 0 0 {name=l155 sig_type=std_logic lab=MAIN_EN}
+C {lab_pin.sym} 0 2030 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {capa.sym} 500 2000 0 0 {name=CW2 m=1 value=10f footprint=1206 device="estimated parasitic"}
+C {lab_pin.sym} 500 1970 0 0 {name=l157 sig_type=std_logic lab=BRIGHT}
+C {lab_pin.sym} 500 2030 0 0 {name=l158 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 2000 0 0 {name=CW3 m=1 value=5f footprint=1206 device="estimated parasitic"}
+C {lab_pin.sym} 1000 1970 0 0 {name=l159 sig_type=std_logic lab=BELOW_MIN}
+C {lab_pin.sym} 1000 2030 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {capa.sym} 1500 2000 0 0 {name=CW4 m=1 value=5f footprint=1206 device="estimated parasitic"}
+C {lab_pin.sym} 1500 1970 0 0 {name=l161 sig_type=std_logic lab=BELOW_VL}
+C {lab_pin.sym} 1500 2030 0 0 {name=l162 sig_type=std_logic lab=VSS}
