@@ -9,15 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hiplux import harvester, measure  # noqa: E402
 
-STOP = 32e-3
+STOP = 31e-3
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     power = float(os.environ["SIGNOFF_PAVAIL"])
     voc = float(os.environ["SIGNOFF_VPD_OC"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    photodiode = harvester.size_open_circuit(workdir, power, voc, temp)
+    photodiode = harvester.size_open_circuit(workdir, power, voc)
     light = harvester.step_light(photodiode["iph"], photodiode["units"])
     codes = {trigger: harvester.MID_CODE for trigger in harvester.TRIGGERS}
 

@@ -40,8 +40,8 @@ covers the case, or says that nothing covers it yet.
        regions flipped at the clock rate.
      - blocks typical efficiency
      - The latch clears only under the brown-out level, BRIGHT is hysteretic (set above
-       LD370, cleared under LD310) and moves only the aux window, and the tt photodiode
-       puts 1 uW at 0.395 V in the middle of WR4.
+       LD370, cleared under LD310), is held dim until the first VH crossing and moves only
+       the aux window, and the tt photodiode puts 1 uW at 0.395 V in the middle of WR4.
      - ``ramp`` counts latch clears and region changes on a slow light ramp (printed rows
        ``ramp_latch_clears`` and ``ramp_region_changes``). The region decode itself has no
        hysteresis yet, which is listed as open.

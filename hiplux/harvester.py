@@ -50,8 +50,7 @@ def size_photodiode(workdir, power, units=UNITS):
     return figures
 
 
-def open_circuit_deck(power, voc, temp):
-    thermal = 1.08 * 8.617e-5 * (temp + 273.15)
+def open_circuit_deck(power, voc):
     return f"""* photodiode sizing by open-circuit voltage
 {ngspice.corner_header()}
 .include {ROOT / 'benches' / 'photodiode.spice'}
@@ -61,13 +60,20 @@ xload vload 0 photodiode iph={{iph}} units={{units}} rise=1u
 vsweep vload 0 0
 .control
 set num_threads=1
+let low = 1e-13
+let high = 1e-4
 let iset = 1e-7
 let vcheck = 0
-repeat 8
+repeat 40
+  let iset = sqrt(low * high)
   alterparam iph = $&iset
   reset
   op
-  let iset = iset * exp(({voc} - v(vopen)) / {thermal})
+  if v(vopen) > {voc}
+    let high = iset
+  else
+    let low = iset
+  end
 end
 alterparam iph = $&iset
 reset
@@ -87,9 +93,9 @@ echo "vmpp = $&vmpp"
 """
 
 
-def size_open_circuit(workdir, power, voc, temp):
+def size_open_circuit(workdir, power, voc):
     """Photocurrent and junction units for `power` at the maximum-power point and open circuit at voc."""
-    figures = ngspice.run(open_circuit_deck(power, voc, temp), workdir, "photodiode",
+    figures = ngspice.run(open_circuit_deck(power, voc), workdir, "photodiode",
                           expect=("voc", "iph", "units", "vmpp"))
     if abs(figures["voc"] - voc) > 1e-3:
         raise ngspice.SimulationError(f"open-circuit voltage {figures['voc']} V, wanted {voc} V")

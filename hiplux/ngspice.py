@@ -6,7 +6,9 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FATAL = re.compile(r"(?i)^(error|.*\bfatal\b|.*simulation interrupted|.*doAnalyses: )")
+FATAL = re.compile(r"(?i)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted)")
+# a transient ended by 'stop when' reports a pause and an interruption, which is intended
+PAUSE = re.compile(r"(?i)^doAnalyses: pause requested")
 
 
 class SimulationError(RuntimeError):
@@ -24,9 +26,15 @@ def parse_figures(text):
 
 
 def check_log(text):
+    paused = False
     for line in text.splitlines():
-        if FATAL.match(line.strip()):
-            raise SimulationError(line.strip())
+        line = line.strip()
+        if PAUSE.match(line):
+            paused = True
+        elif re.match(r"(?i)^\w+ simulation interrupted", line) and not paused:
+            raise SimulationError(line)
+        elif FATAL.match(line) or line.startswith("doAnalyses:"):
+            raise SimulationError(line)
 
 
 def corner_header():

@@ -29,7 +29,30 @@ clock inside a region.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic. They come from `signoff run signoff/hiplux.toml` on
+commit a9dd83d in a fresh clone, which was stopped before its last cold-start, aux-rail and
+ramp runs had finished, and from `signoff sim` runs of single benches on the same netlists.
+That run's cold-start bench took the planned stop of its transient for an error, so the
+cold-start time at tt is from `signoff sim signoff/hiplux.toml coldstart --corner tt` after the
+fix. A full run leaves every figure in
+build/signoff/hiplux/spec/table.md.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Efficiency at 1 uW (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 62.2% | 27.0% | not finished, see pending |
+| VPD mean and maximum-power point (efficiency) | | 0.386 V, 0.395 V | 0.523 V, 0.465 V | not finished, see pending |
+| VPD ripple at 1 uW (efficiency.vpd_ripple_mv) | 40 mV, from the plan | 59 mV | 30 mV | not finished, see pending |
+| Lowest VAUX and main-enable duty (efficiency) | | 1.41 V, 100% | 1.58 V, 100% | not finished, see pending |
+| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 6.39 ms | does not simulate to the end, see pending | not finished |
+| First aux clock edge (coldstart.t_clk_ms) | | 0.54 ms | | |
+| Trigger error after trim, 16 samples (trim.errNNN_mv) | within 10 mV | within 6.1 mV over all 48 samples and four triggers | | |
+| Always-on draw (alwayson.p_nw) | at most 10 nW at tt | 4.55 nW | | |
+| Peak VAUX draw while VPD sweeps the triggers (alwayson.peak_na) | printed | 26 nA | | |
+| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | not finished | under 2 ms of operation, see pending | not finished |
+| Main-enable clears in dim aux cycles (latch.dim_clears) | 0 | 0 | see pending | 0 |
+
+The model, the calibration logic and its flow are not built yet, so their rows have no
+figure. The search picked code 8 for every detector at tt, and codes 11 to 13 at ss_cold.
 
 Every figure above comes from the schematic (the xschem leaves netlisted with their junction
 areas and estimated wire loads), never from an extracted layout, because nothing is drawn yet.
@@ -53,7 +76,24 @@ missing, builds every netlist from source and runs `make check`.
 
 ## Benches
 
-BENCH_TABLE
+The sign-off runs every bench at tt, ss_cold and ff_hot (the trim bench over 16 mismatch
+samples each). CPU minutes are for one run on one core, as seen in the CI run that made the
+figures above, with eight runs sharing eight cores.
+
+| Bench | Kind | What it runs | Runs | CPU each |
+|---|---|---|---|---|
+| efficiency | command | photodiode sizing, trim search, then the harvester from 0 V for 4.5 ms at 1 uW | 3 | 25 to 45 min |
+| coldstart | command | photodiode sized by open-circuit voltage, harvester from 0 V until ABOVE_VH (at most 31 ms) | 9 | 10 to 45 min |
+| auxmax | command | harvester at 10 uW for 3 ms, highest VAUX | 3 | 25 to 40 min |
+| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 1 to 1.5 min |
+| alwayson | deck | detectors, reference and rail detectors at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 1 | under 1 min |
+| latch | deck | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | under 1 min |
+| ramp | command | harvester at 1 uW, then light falling so that VPD crosses LD370 | 1 | about 25 min |
+
+The whole CI run takes an estimated 90 to 110 minutes on eight cores, well over the 60 minutes
+aimed at, because the whole-harvester runs are long (the nine cold-start runs and the three
+efficiency runs most of all). Each long bench may run for 100 minutes before signoff stops it. benches/vlvh.sp is a block bench of the rail
+detectors alone, run by hand.
 
 ## Files
 
