@@ -2,8 +2,13 @@
 * VAUX walks twice down through the dim VL, where the aux pump restarts, then down to 0.8 V.
 * The main enable must stay set through the dim cycles and clear once, in the brown-out.
 
-vsupply vs 0 pwl(0 0 200u 1.38 500u 1.38 700u 1.02 900u 1.02 1100u 1.38 1400u 1.38
-+ 1600u 1.02 1800u 1.02 2000u 1.38 2300u 1.38 2500u 0.8 2800u 0.8)
+* Ramps of about 1 mV/us, as the 100 pF rail moves in dim light at ff_hot. The rail detectors
+* carry a few pA at ss_cold and answer there in 1 to 2 ms (a brown-out at ss_cold moves the
+* rail by about 10 mV/ms), so the dim dwells last 1.6 ms and the brown-out 5.6 ms.
+* The top level 1.45 V is over VH at every corner (1.38 V at ss_cold), as the aux pump
+* lifts the rail until ABOVE_VH fires.
+vsupply vs 0 pwl(0 0 0.3m 1.45 2.0m 1.45 2.4m 1.02 4.0m 1.02 4.4m 1.45 6.0m 1.45
++ 6.4m 1.02 8.0m 1.02 8.4m 1.45 10.0m 1.45 10.4m 0.8 16.0m 0.8)
 rsupply vs vaux 10k
 xcaux vaux 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=80 m=80
 
@@ -22,12 +27,12 @@ cen main_en 0 30f
 .control
 set num_threads=1
 save v(vaux) v(main_en) v(stop)
-tran 0.5u 2800u 0 1u
+tran 1u 16m 0 2u
 meas tran enable_set when v(main_en)=0.6 rise=1
 meas tran first_clear when v(main_en)=0.6 fall=1
 meas tran aux_restart when v(stop)=0.6 fall=2
-let dim_clears = first_clear lt 2300u
-let brownout_clears = first_clear ge 2300u
+let dim_clears = first_clear lt 10m
+let brownout_clears = first_clear ge 10m
 echo "dim_clears = $&dim_clears"
 echo "brownout_clears = $&brownout_clears"
 .endc

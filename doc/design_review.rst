@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification and the locked limits before circuit work,
 by reading and hand calculation. Each case below was found that way and then fixed in the
-plan. A later reading of the plan added case R9. The last column names the bench that now
+plan. A later reading of the plan added cases R9 to R13. The last column names the bench that now
 covers the case, or says that nothing covers it yet.
 
 .. list-table::
@@ -77,7 +77,44 @@ covers the case, or says that nothing covers it yet.
        main-enable latch cleared. The main pump then stayed off until VAUX was back at VH,
        about two thirds of the time, and 30% efficiency fell to about 10%.
      - degrades efficiency
-     - vlvh_detector has a third output, ABOVE_MIN at 1.0 V in both modes, under the dim
-       VL. Only that brown-out level clears the latch.
+     - vlvh_detector has a third output, ABOVE_MIN, in both modes under the dim VL (0.94 V
+       at tt, 0.97 V at ss_cold, 0.87 V at ff_hot, bench ``vlvh_levels``). Only that
+       brown-out level clears the latch.
      - ``latch`` walks VAUX through two dim cycles and a brown-out, and prints
        ``dim_clears`` (row ``main_enable_dim``) and ``brownout_clears``.
+   * - R10
+     - At ff_hot the plan let always-on blocks take 40 nW and latches and control 20 nW, all
+       on VAUX. With 100 nW available and the aux pump at about 40%, at most 40 nW reaches
+       VAUX, so a cold start at ff_hot stalls under VH; at 50 nW available the model row
+       would spend about 150 nW of photodiode power on standby alone.
+     - blocks cold start and model efficiency at ff_hot
+     - Bound the whole ff_hot standby load on VAUX, latches and control included, to about
+       10 nA up to 1.3 V, and all VAUX loads at 50 nW available, clocks and gate drive
+       included, to 15 nW.
+     - Open. ``alwayson`` at ff_hot prints 83 nW for the always-on blocks alone, and
+       ``coldstart`` and ``efficiency`` at ff_hot show the cost; the bound stands on the
+       pending list.
+   * - R11
+     - An efficiency run that ends while VAUX coasts from VH on its 100 pF leaves out the
+       aux pump's share of the photodiode, worth several points.
+     - gives a false pass of the efficiency rows
+     - Average over whole aux cycles, from one aux restart to a later one, at least 1 ms
+       after the main enable; a run without two such restarts has no figure.
+     - ``efficiency`` pauses at each aux restart and prints ``window_ms``; the unit tests of
+       hiplux/efficiency.py fail a window without two restarts. The agreement bench, which
+       must use the same window, comes with the model.
+   * - R12
+     - The calibration search names no clock and no settling time. If the main clock, whose
+       timing capacitor follows WR[3:0], paces the search, a step can be 7 us against the
+       65 us a detector needs.
+     - degrades the trigger rows in the full run
+     - A clock with a fixed timing capacitor that runs through the whole search, and a step
+       derived from the detector's worst settling time, used in the trim bench too.
+     - Not covered yet. It needs the calibration logic; the rule stands on the pending list.
+   * - R13
+     - A search run in bright light sits at VAUX 1.4 V to 1.6 V, and the codes are then used
+       at 1.1 V in dim light, a rail step the trim bench never makes.
+     - degrades the trigger rows
+     - On CAL_GO, force the dim VL/VH levels, start the search once VAUX is down at 1.3 V,
+       and keep the dim levels until the codes are loaded.
+     - Not covered yet. It needs the calibration logic; the rule stands on the pending list.

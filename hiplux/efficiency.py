@@ -6,22 +6,23 @@ SETTLE = 1.0e-3
 
 
 def steady_window(time, signals, settle=SETTLE):
-    """From settle after the first main enable to the end, cut to whole aux cycles where there are two.
+    """Whole aux cycles: from the first aux restart at least settle after the first main enable
+    to the last restart.
 
-    An aux cycle runs from one aux restart (STOP falling) to the next, so VAUX holds the same
-    charge at both ends of the window.
+    An aux cycle runs from one aux restart (STOP falling) to the next, so the window takes in
+    the aux pump's share of the photodiode and leaves out the charge that VAUX held at its
+    start. A run without two such restarts has no window and fails.
     """
     level = 0.5 * signals["vaux"].max()
     enable = measure.crossings(time, signals["main_en"], level, "rise")
     if len(enable) == 0:
         raise measure.MeasurementError("the main pump was never enabled")
-    start, stop = enable[0] + settle, time[-1]
-    if start >= stop:
-        raise measure.MeasurementError("the run ends before the harvester settles")
-    restarts = [t for t in measure.crossings(time, signals["stop"], level, "fall") if start <= t <= stop]
-    if len(restarts) >= 2:
-        start, stop = restarts[0], restarts[-1]
-    return float(enable[0]), float(start), float(stop)
+    earliest = enable[0] + settle
+    restarts = [t for t in measure.crossings(time, signals["stop"], level, "fall") if t >= earliest]
+    if len(restarts) < 2:
+        raise measure.MeasurementError(
+            f"{len(restarts)} aux restarts after {1e3 * earliest:.3g} ms, so no whole aux cycle")
+    return float(enable[0]), float(restarts[0]), float(restarts[-1])
 
 
 def figures(time, signals, vdd, pmpp, vmpp):

@@ -130,14 +130,45 @@ SIGNALS = {
 RUNNING = ("vpd", "iout", "vaux", "main_en", "stop", "wr0", "wr1", "wr2", "wr3")
 
 
-def harvester_deck(light, codes, tstop, data, names=RUNNING, stop_when=None):
+def stop_script(names, stops):
+    """Pause the transient at each condition of stops in turn; the run ends at the last one.
+
+    A stop is an ngspice condition, or a pair of control lines and a condition, the lines
+    run just before the condition is set. After each pause the vector tpause holds the
+    time of that pause. ngspice numbers each save and each stop as one entry, so the n-th
+    stop of the sequence is entry len(names) + n, and is deleted before the next is set.
+    """
+    def split(stop):
+        return ("", stop) if isinstance(stop, str) else stop
+
+    if not stops:
+        return "", ""
+    lines, condition = split(stops[0])
+    first = f"{lines}\n" if lines else ""
+    first += f"stop when {condition}\n"
+    rest = []
+    for number, stop in enumerate(stops[1:], start=len(names) + 1):
+        lines, condition = split(stop)
+        rest.append(f"let tpause = time[length(time) - 1]\ndelete {number}\n"
+                    + (f"{lines}\n" if lines else "")
+                    + f"stop when {condition}\nresume")
+    return first, "\n".join(rest) + ("\n" if rest else "")
+
+
+def harvester_deck(light, codes, tstop, data, names=RUNNING, stop_when=None, initial=None):
     """The core with the bench photodiode, VOUT held at vdd from time zero, codes as pins.
 
-    light is the photodiode's instance line (and any source of its own); stop_when, if
-    given, is an ngspice condition that ends the transient early.
+    light is the photodiode's instance line (and any source of its own). stop_when, if given,
+    is an ngspice condition, or a sequence of them, that ends the transient early (see
+    stop_script). initial maps nodes to the volts they hold at time zero; every other node
+    starts at 0 V.
     """
     save = " ".join(SIGNALS[name] for name in names)
-    stop = f"stop when {stop_when}\n" if stop_when else ""
+    stops = [stop_when] if isinstance(stop_when, str) else list(stop_when or [])
+    first, rest = stop_script(names, stops)
+    ic = ""
+    if initial:
+        ic = ".ic " + " ".join(f"v({node})={volts:g}" for node, volts in initial.items()) + "\n"
     return f"""* harvester
 {ngspice.corner_header()}
 .include {ROOT / 'spice' / 'hiplux_core.spice'}
@@ -165,14 +196,14 @@ cwr2 wr2 0 10f
 cwr3 wr3 0 10f
 
 xcore {CORE_PINS} hiplux_core
-
+{ic}
 * Gear integration: trapezoidal steps of microseconds rang on the oscillator edges
 .options method=gear
 .control
 set num_threads=1
 save {save}
-{stop}tran 200n {tstop:g} 0 1u uic
-wrdata {data} {save}
+{first}tran 200n {tstop:g} 0 1u uic
+{rest}wrdata {data} {save}
 echo "sim_done = 1"
 .endc
 .end
@@ -183,9 +214,10 @@ def step_light(iph, units=UNITS):
     return f"xpd vpd 0 photodiode iph={iph:g} units={units:g} rise=10u"
 
 
-def run(workdir, light, codes, tstop, name="harvester", names=RUNNING, stop_when=None):
+def run(workdir, light, codes, tstop, name="harvester", names=RUNNING, stop_when=None,
+        initial=None):
     workdir = Path(workdir)
     data = workdir / f"{name}.txt"
-    deck = harvester_deck(light, codes, tstop, data.name, names, stop_when)
+    deck = harvester_deck(light, codes, tstop, data.name, names, stop_when, initial)
     ngspice.run(deck, workdir, name, expect=("sim_done",))
     return measure.load_columns(data, names)

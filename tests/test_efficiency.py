@@ -36,12 +36,27 @@ def test_window_starts_after_settling_on_aux_cycles():
     assert stop == pytest.approx(4.75e-3, abs=1e-6)
 
 
-def test_window_without_aux_cycles_runs_to_the_end():
+def test_window_without_aux_cycles_fails():
     time, signals = run(enable_at=1e-3)
     signals["stop"] = np.zeros_like(time)
-    _, start, stop = efficiency.steady_window(time, signals)
-    assert start == pytest.approx(1e-3 + efficiency.SETTLE, abs=1e-6)
-    assert stop == time[-1]
+    with pytest.raises(measure.MeasurementError):
+        efficiency.steady_window(time, signals)
+
+
+def test_window_with_one_aux_restart_fails():
+    time, signals = run(enable_at=1e-3, stop=2.7e-3)
+    with pytest.raises(measure.MeasurementError):
+        efficiency.steady_window(time, signals)
+
+
+def test_output_power_counts_the_aux_recharge():
+    # the output drops while the aux pump recharges VAUX (STOP low): a quarter of each cycle
+    # at half the current, so whole cycles give 7/8 of the full output
+    time, signals = run()
+    recharge = (signals["stop"] == 0) & (time > 1e-3) & ((time % 0.5e-3) >= 0.25e-3) & ((time % 0.5e-3) < 0.375e-3)
+    signals["iout"] = np.where(recharge, 0.2e-6, signals["iout"])
+    result = efficiency.figures(time, signals, vdd=1.2, pmpp=1e-6, vmpp=0.395)
+    assert result["eff_pct"] == pytest.approx(48.0 * 7 / 8, rel=2e-3)
 
 
 def test_duty_counts_the_main_enable_off_time():

@@ -77,12 +77,12 @@ C {lab_pin.sym} 500 240 0 0 {name=l42 sig_type=std_logic lab=SENSE_MIN_B}
 C {lab_pin.sym} 540 210 0 1 {name=l43 sig_type=std_logic lab=HYST_MIN}
 C {lab_pin.sym} 540 240 0 1 {name=l44 sig_type=std_logic lab=VAUX}
 T {hysteresis switch, on while the output is high} 480 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 240 0 0 {name=MDN_MIN L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 240 0 0 {name=MDN_MIN L=1 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 210 0 1 {name=l45 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} 760 240 0 0 {name=l46 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 800 270 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 240 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {lvt pull-down, VGS VAUX/8, m=4 sets MIN at 1.0 V} 740 290 0 0 0.15 0.15 {}
+T {lvt pull-down, VGS VAUX/8, m=2 (half the pull-up) sets MIN near 0.95 V, under the lowest VL (1.09 V at ff_hot) and its undershoot} 740 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=MS2SP_MIN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 270 0 1 {name=l49 sig_type=std_logic lab=STARVE_P_MIN}
 C {lab_pin.sym} 1020 240 0 0 {name=l50 sig_type=std_logic lab=TAP2}

@@ -49,7 +49,8 @@ build/signoff/hiplux/spec/table.md.
 | Always-on draw (alwayson.p_nw) | at most 10 nW at tt | 4.55 nW | | |
 | Peak VAUX draw while VPD sweeps the triggers (alwayson.peak_na) | printed | 26 nA | | |
 | Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | not finished | under 2 ms of operation, see pending | not finished |
-| Main-enable clears in dim aux cycles (latch.dim_clears) | 0 | 0 | see pending | 0 |
+| Main-enable clears in dim aux cycles (latch.dim_clears) | 0 | 0 | 0 | 0 |
+| Main-enable clears in a brown-out to 0.8 V (latch.brownout_clears) | at least 1 | 1 | 1 | 1 |
 
 The model, the calibration logic and its flow are not built yet, so their rows have no
 figure. The search picked code 8 for every detector at tt, and codes 11 to 13 at ss_cold.
