@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Highest VAUX with 10 uW available, through the first VH crossing and operation."""
+"""Highest VAUX with 10 uW available, through the first VH crossing and operation.
+
+The transient pauses at the first main enable (the first VH crossing) and ends OPERATION
+later. At 10 uW the main clock runs fast and the run is long, so it may take up to 90
+minutes of one core.
+"""
 
 import os
 import sys
@@ -10,20 +15,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hiplux import harvester, measure  # noqa: E402
 
 POWER = 10e-6
-STOP = 3e-3
+STOP = 25e-3
+OPERATION = 2e-3
+MARGIN = 10e-6  # the pause comes at 0.7 V of the main enable, the measured edge a little later
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     photodiode = harvester.size_photodiode(workdir, POWER)
     codes = {trigger: harvester.MID_CODE for trigger in harvester.TRIGGERS}
+    stops = ["v(xcore.main_en) > 0.7",
+             (f"let tend = tpause + {OPERATION + MARGIN:g}", "time > $&tend")]
     time, signals = harvester.run(workdir, harvester.step_light(photodiode["iph"]), codes, STOP,
-                                  name="auxmax")
+                                  name="auxmax", stop_when=stops, timeout=5400)
     enable = measure.crossings(time, signals["main_en"], 0.5 * signals["vaux"].max(), "rise")
     if len(enable) == 0:
         raise measure.MeasurementError("VAUX never reached VH")
-    if time[-1] - enable[0] < 2e-3:
-        raise measure.MeasurementError("less than 2 ms of operation after the first VH crossing")
+    if time[-1] - enable[0] < OPERATION:
+        raise measure.MeasurementError(
+            f"less than {1e3 * OPERATION:g} ms of operation after the first VH crossing")
     print(f"vaux_max_v = {signals['vaux'].max():.6g}")
     print(f"t_enable_ms = {1e3 * enable[0]:.6g}")
     print(f"vmpp_v = {photodiode['vmpp']:.6g}")

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Efficiency at 1 uW available: trim search, then the harvester into the corner's reservoir.
 
-The transient starts with VPD at the photodiode's maximum-power point and VAUX at 1.42 V,
-over the dim VH and under the bright VL at every corner, so the main pump is enabled at once
-and the run skips the cold start, which the coldstart bench covers. It pauses at the first
-main enable, then at the first aux restart at least SETTLE later, and ends at the next aux
-restart, so the efficiency is averaged over one whole aux cycle.
+The transient starts from 0 V, as the macro does: a start with VAUX and VPD already charged
+leaves the level detectors unsettled at ss_cold (their outputs take milliseconds there), so
+the main pump stays in the lowest region. The run pauses at the first main enable, then at
+the first aux restart at least SETTLE later, and ends at the next aux restart, so the
+efficiency is averaged over one whole aux cycle.
 """
 
 import os
@@ -18,7 +18,6 @@ from hiplux import efficiency, harvester, trim  # noqa: E402
 
 POWER = 1e-6
 STOP = 25e-3
-VAUX_START = 1.42
 AUX_HIGH = "v(xcore.stop) > 0.7"
 AUX_RESTART = "v(xcore.stop) < 0.7"
 
@@ -38,9 +37,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     photodiode = harvester.size_photodiode(workdir, POWER)
     codes = trim.search_codes(workdir)
-    initial = {"vpd": photodiode["vmpp"], "vaux": VAUX_START}
     time, signals = harvester.run(workdir, harvester.step_light(photodiode["iph"]), codes, STOP,
-                                  stop_when=stops(), initial=initial)
+                                  stop_when=stops())
     results = efficiency.figures(time, signals, vdd, photodiode["pmpp"], photodiode["vmpp"])
     for trigger in harvester.TRIGGERS:
         results[f"code{trigger}"] = codes[trigger]

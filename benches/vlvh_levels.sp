@@ -1,4 +1,5 @@
-* vlvh_detector DC levels: each output's rising trip on a slow DC sweep of VAUX, dim then bright
+* vlvh_detector DC levels: each output's rising trip on a slow DC sweep of VAUX, dim then bright,
+* and how far the brown-out level (ABOVE_MIN) sits under the dim VL
 * VAUX comes through 1 kOhm; each output drives one sky130_fd_sc_hd inv_1 input of control.
 
 vauxsrc auxsrc 0 1.3
@@ -19,6 +20,8 @@ let half = 0.5 * v(vaux)
 meas dc min_v find v(vaux) when v(above_min)=half rise=1
 meas dc vl_dim_v find v(vaux) when v(above_vl)=half rise=1
 meas dc vh_dim_v find v(vaux) when v(above_vh)=half rise=1
+let min_margin_v = vl_dim_v - min_v
+echo "min_margin_v = $&min_margin_v"
 alter vbright dc=1.8
 dc vauxsrc 0.7 1.8 0.002
 let half = 0.5 * v(vaux)

@@ -155,20 +155,16 @@ def stop_script(names, stops):
     return first, "\n".join(rest) + ("\n" if rest else "")
 
 
-def harvester_deck(light, codes, tstop, data, names=RUNNING, stop_when=None, initial=None):
+def harvester_deck(light, codes, tstop, data, names=RUNNING, stop_when=None):
     """The core with the bench photodiode, VOUT held at vdd from time zero, codes as pins.
 
     light is the photodiode's instance line (and any source of its own). stop_when, if given,
     is an ngspice condition, or a sequence of them, that ends the transient early (see
-    stop_script). initial maps nodes to the volts they hold at time zero; every other node
-    starts at 0 V.
+    stop_script). Every node starts at 0 V.
     """
     save = " ".join(SIGNALS[name] for name in names)
     stops = [stop_when] if isinstance(stop_when, str) else list(stop_when or [])
     first, rest = stop_script(names, stops)
-    ic = ""
-    if initial:
-        ic = ".ic " + " ".join(f"v({node})={volts:g}" for node, volts in initial.items()) + "\n"
     return f"""* harvester
 {ngspice.corner_header()}
 .include {ROOT / 'spice' / 'hiplux_core.spice'}
@@ -196,7 +192,7 @@ cwr2 wr2 0 10f
 cwr3 wr3 0 10f
 
 xcore {CORE_PINS} hiplux_core
-{ic}
+
 * Gear integration: trapezoidal steps of microseconds rang on the oscillator edges
 .options method=gear
 .control
@@ -215,9 +211,9 @@ def step_light(iph, units=UNITS):
 
 
 def run(workdir, light, codes, tstop, name="harvester", names=RUNNING, stop_when=None,
-        initial=None):
+        timeout=3600):
     workdir = Path(workdir)
     data = workdir / f"{name}.txt"
-    deck = harvester_deck(light, codes, tstop, data.name, names, stop_when, initial)
-    ngspice.run(deck, workdir, name, expect=("sim_done",))
+    deck = harvester_deck(light, codes, tstop, data.name, names, stop_when)
+    ngspice.run(deck, workdir, name, expect=("sim_done",), timeout=timeout)
     return measure.load_columns(data, names)

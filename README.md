@@ -23,7 +23,7 @@ current reference biased by VPD sets its clock.
 
 In normal operation the aux pump holds VAUX between VL and VH (1.1/1.3 V in dim light,
 1.4/1.6 V in bright light). The main pump runs from the first VH crossing on, and stops only
-if VAUX falls under the 1.0 V brown-out level. The region decode sets the gain, the
+if VAUX falls under the brown-out level of vlvh_detector (0.94 V at tt). The region decode sets the gain, the
 capacitance per stage and the main oscillator's timing capacitor, and VBN_MAIN tunes the
 clock inside a region.
 
@@ -83,12 +83,13 @@ figures above, with eight runs sharing eight cores.
 
 | Bench | Kind | What it runs | Runs | CPU each |
 |---|---|---|---|---|
-| efficiency | command | photodiode sizing, trim search, then the harvester from 0 V for 4.5 ms at 1 uW | 3 | 25 to 45 min |
+| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V until the second aux restart at least 1 ms after the main enable (at most 25 ms) | 3 | TBD |
 | coldstart | command | photodiode sized by open-circuit voltage, harvester from 0 V until ABOVE_VH (at most 31 ms) | 9 | 10 to 45 min |
-| auxmax | command | harvester at 10 uW for 3 ms, highest VAUX | 3 | 25 to 40 min |
+| auxmax | command | harvester at 10 uW from 0 V until 2 ms after the first VH crossing (at most 25 ms), highest VAUX | 3 | TBD |
 | trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 1 to 1.5 min |
 | alwayson | deck | detectors, reference and rail detectors at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 1 | under 1 min |
 | latch | deck | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | under 1 min |
+| vlvh_levels | deck | DC sweep of vlvh_detector: the rising level of each output, dim then bright | 3 | seconds |
 | ramp | command | harvester at 1 uW, then light falling so that VPD crosses LD370 | 1 | about 25 min |
 
 The whole CI run takes an estimated 90 to 110 minutes on eight cores, well over the 60 minutes
