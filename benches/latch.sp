@@ -3,10 +3,10 @@
 * The main enable must stay set through the dim cycles and clear once, in the brown-out.
 
 * Ramps of about 1 mV/us, as the 100 pF rail moves in dim light at ff_hot. The rail detectors
-* carry a few pA at ss_cold and answer there in 1 to 2 ms (a brown-out at ss_cold moves the
-* rail by about 10 mV/ms), so the dim dwells last 1.6 ms and the brown-out 5.6 ms.
-* The top level 1.45 V is over VH at every corner (1.38 V at ss_cold), as the aux pump
-* lifts the rail until ABOVE_VH fires.
+* carry a few pA at ss_cold and answer there 1 to 3 ms after the rail has moved, so the dim
+* dwells last 1.6 ms and the brown-out 5.6 ms. The top level 1.45 V is over the dim VH at
+* every corner (1.36 V at ss_cold, bench vlvh_levels), as the aux pump lifts the rail until
+* ABOVE_VH fires.
 vsupply vs 0 pwl(0 0 0.3m 1.45 2.0m 1.45 2.4m 1.02 4.0m 1.02 4.4m 1.45 6.0m 1.45
 + 6.4m 1.02 8.0m 1.02 8.4m 1.45 10.0m 1.45 10.4m 0.8 16.0m 0.8)
 rsupply vs vaux 10k

@@ -29,31 +29,34 @@ clock inside a region.
 
 ## Results
 
-Every figure below is from the schematic. They come from `signoff run signoff/hiplux.toml` on
-commit a9dd83d in a fresh clone, which was stopped before its last cold-start, aux-rail and
-ramp runs had finished, and from `signoff sim` runs of single benches on the same netlists.
-That run's cold-start bench took the planned stop of its transient for an error, so the
-cold-start time at tt is from `signoff sim signoff/hiplux.toml coldstart --corner tt` after the
-fix. A full run leaves every figure in
-build/signoff/hiplux/spec/table.md.
+Every figure below is from the schematic. They come from `signoff run signoff/hiplux.toml` in
+a fresh clone of commit ce48e5a, run as `.ci/run` with an empty HOME. The commits after it
+change the pending list, comments, documents and the reason of the own row brownout_margin,
+which that run refused for want of one; so the two vlvh_levels rows of the table are from
+`signoff sim signoff/hiplux.toml vlvh_levels --corner ...` on the same netlists. A full run
+leaves every figure in build/signoff/hiplux/spec/table.md.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Efficiency at 1 uW (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 62.2% | 27.0% | not finished, see pending |
-| VPD mean and maximum-power point (efficiency) | | 0.386 V, 0.395 V | 0.523 V, 0.465 V | not finished, see pending |
-| VPD ripple at 1 uW (efficiency.vpd_ripple_mv) | 40 mV, from the plan | 59 mV | 30 mV | not finished, see pending |
-| Lowest VAUX and main-enable duty (efficiency) | | 1.41 V, 100% | 1.58 V, 100% | not finished, see pending |
-| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 6.39 ms | does not simulate to the end, see pending | not finished |
+| Efficiency at 1 uW over one aux cycle (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 60.8% | 25.4% | 40.1% |
+| VPD mean and maximum-power point (efficiency) | | 0.385 V, 0.395 V | 0.524 V, 0.465 V | 0.315 V, 0.290 V |
+| VPD ripple at 1 uW (efficiency.vpd_ripple_mv) | 40 mV, from the plan | 60 mV | 31 mV | 44 mV |
+| Lowest VAUX and main-enable duty (efficiency) | | 1.405 V, 100% | 1.42 V, 100% | 1.06 V, 100% |
+| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 6.39 ms | time-step failure at VPD, see pending | no result within 60 minutes, see pending |
 | First aux clock edge (coldstart.t_clk_ms) | | 0.54 ms | | |
-| Trigger error after trim, 16 samples (trim.errNNN_mv) | within 10 mV | within 6.1 mV over all 48 samples and four triggers | | |
-| Always-on draw (alwayson.p_nw) | at most 10 nW at tt | 4.55 nW | | |
+| Trigger error after trim, 16 samples (trim.errNNN_mv) | within 10 mV | within 6.05 mV over all 48 samples and four triggers (worst -6.05 mV, LD420 at ss_cold) | | |
+| Always-on draw (alwayson.p_nw) | at most 10 nW at tt | 4.40 nW | | |
 | Peak VAUX draw while VPD sweeps the triggers (alwayson.peak_na) | printed | 26 nA | | |
-| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | not finished | under 2 ms of operation, see pending | not finished |
+| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.70 V | 1.72 V | no result within the run's 90 minutes, see pending |
 | Main-enable clears in dim aux cycles (latch.dim_clears) | 0 | 0 | 0 | 0 |
 | Main-enable clears in a brown-out to 0.8 V (latch.brownout_clears) | at least 1 | 1 | 1 | 1 |
+| Brown-out level under the dim VL (vlvh_levels.min_margin_v) | at least 0.1 V | 0.164 V | 0.146 V | 0.210 V |
+| Brown-out, dim VL and dim VH levels (vlvh_levels) | | 0.94, 1.10, 1.33 V | 0.97, 1.12, 1.36 V | 0.87, 1.08, 1.27 V |
+| Main-enable clears and LD370 changes on a slow light ramp (ramp) | 0 and at most 1 (printed, tt) | 0 and 0 | | |
 
 The model, the calibration logic and its flow are not built yet, so their rows have no
-figure. The search picked code 8 for every detector at tt, and codes 11 to 13 at ss_cold.
+figure. The search picked code 8 for every detector at tt, codes 11 to 13 at ss_cold and
+codes 4, 3, 2 and 1 (LD250 to LD420) at ff_hot.
 
 Every figure above comes from the schematic (the xschem leaves netlisted with their junction
 areas and estimated wire loads), never from an extracted layout, because nothing is drawn yet.
@@ -78,24 +81,26 @@ missing, builds every netlist from source and runs `make check`.
 ## Benches
 
 The sign-off runs every bench at tt, ss_cold and ff_hot (the trim bench over 16 mismatch
-samples each). CPU minutes are for one run on one core, as seen in the CI run that made the
-figures above, with eight runs sharing eight cores.
+samples each). The minutes are the wall time of one run, one core each, in the sign-off run
+that made the figures above; for its last 70 minutes a second sign-off run shared the eight
+cores, so the long runs are longer than on a quiet machine.
 
-| Bench | Kind | What it runs | Runs | CPU each |
+| Bench | Kind | What it runs | Runs | Minutes each |
 |---|---|---|---|---|
-| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V until the second aux restart at least 1 ms after the main enable (at most 25 ms) | 3 | TBD |
-| coldstart | command | photodiode sized by open-circuit voltage, harvester from 0 V until ABOVE_VH (at most 31 ms) | 9 | 10 to 45 min |
-| auxmax | command | harvester at 10 uW from 0 V until 2 ms after the first VH crossing (at most 25 ms), highest VAUX | 3 | TBD |
-| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 1 to 1.5 min |
-| alwayson | deck | detectors, reference and rail detectors at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 1 | under 1 min |
-| latch | deck | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | under 1 min |
-| vlvh_levels | deck | DC sweep of vlvh_detector: the rising level of each output, dim then bright | 3 | seconds |
-| ramp | command | harvester at 1 uW, then light falling so that VPD crosses LD370 | 1 | about 25 min |
+| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V until the second aux restart at least 1 ms after the main enable (at most 25 ms) | 3 | 19 to 29 |
+| coldstart | command | photodiode sized by open-circuit voltage, harvester from 0 V until ABOVE_VH (at most 31 ms) | 9 | under 1 to 60 (the limit of one ngspice run) |
+| auxmax | command | harvester at 10 uW from 0 V until 2 ms after the first VH crossing (at most 25 ms), highest VAUX | 3 | 10 to 90 (the limit of this run) |
+| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 0.6 to 2.8 |
+| alwayson | deck | detectors, reference and rail detectors at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 1 | 0.3 |
+| latch | deck | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.2 |
+| vlvh_levels | deck | DC sweep of vlvh_detector: the rising level of each output, dim then bright, and the brown-out level's distance under the dim VL | 3 | under 0.1 |
+| ramp | command | harvester at 1 uW, then light falling so that VPD crosses LD370 | 1 | 35 |
 
-The whole CI run takes an estimated 90 to 110 minutes on eight cores, well over the 60 minutes
-aimed at, because the whole-harvester runs are long (the nine cold-start runs and the three
-efficiency runs most of all). Each long bench may run for 100 minutes before signoff stops it. benches/vlvh.sp is a block bench of the rail
-detectors alone, run by hand.
+That sign-off run took 113 minutes on eight cores, and the whole CI run about two hours,
+far over the 60 minutes aimed at. The whole-harvester runs are long: the cold start at
+ff_hot reaches the 60-minute limit of one ngspice run, and the aux-rail run at 10 uW at
+ff_hot reaches its own 90-minute limit; both stand on the pending list. benches/vlvh.sp is a
+block bench of the rail detectors alone, run by hand.
 
 ## Files
 

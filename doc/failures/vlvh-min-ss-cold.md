@@ -12,8 +12,9 @@ is at the ss_cold VH of 1.377 V.
 
 The pull-down is now m=2, half the pull-up, which puts ABOVE_MIN at 0.94 V at tt, 0.97 V at
 ss_cold and 0.87 V at ff_hot (bench vlvh_levels, `signoff sim` at each corner), against dim
-VL levels of 1.10 V, 1.12 V and 1.08 V. The latch bench now lifts the rail to 1.45 V, over VH at every
-corner, holds each dim floor for 1.6 ms and the brown-out for 5.6 ms (a brown-out at ss_cold
-moves the 100 pF rail by about 10 mV/ms), and the ramps stay at 1 mV/us. At ss_cold the latch
-clears 2.8 ms into the brown-out and not in the dim cycles. Making the detector itself faster
-at ss_cold (a few pA against about 10 fF, and the divider taps lagging the rail) is open.
+VL levels of 1.10 V, 1.12 V and 1.08 V; the own row brownout_margin keeps that distance at
+0.1 V or more. The latch bench now lifts the rail to 1.45 V, over VH at every corner, holds
+each dim floor for 1.6 ms and the brown-out for 5.6 ms, and the ramps stay at 1 mV/us. At
+ss_cold the latch clears 2.8 ms into the brown-out and not in the dim cycles. Making the
+detector itself faster at ss_cold (a few pA against about 10 fF, and the divider taps
+lagging the rail) is open.
