@@ -2,8 +2,8 @@
 """Highest VAUX with 10 uW available, through the first VH crossing and operation.
 
 The transient pauses at the first main enable (the first VH crossing) and ends OPERATION
-later. At 10 uW the main clock runs fast and the run is long, so it may take up to 90
-minutes of one core.
+later. At 10 uW the main clock runs fast: the run at ff_hot took 89 minutes of one core, so
+the run may take up to 120 minutes.
 """
 
 import os
@@ -27,7 +27,7 @@ def main():
     stops = ["v(xcore.main_en) > 0.7",
              (f"let tend = tpause + {OPERATION + MARGIN:g}", "time > $&tend")]
     time, signals = harvester.run(workdir, harvester.step_light(photodiode["iph"]), codes, STOP,
-                                  name="auxmax", stop_when=stops, timeout=5400)
+                                  name="auxmax", stop_when=stops, timeout=7200)
     enable = measure.crossings(time, signals["main_en"], 0.5 * signals["vaux"].max(), "rise")
     if len(enable) == 0:
         raise measure.MeasurementError("VAUX never reached VH")
