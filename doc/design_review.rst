@@ -78,7 +78,7 @@ covers the case, or says that nothing covers it yet.
        about two thirds of the time, and 30% efficiency fell to about 10%.
      - degrades efficiency
      - vlvh_detector has a third output, ABOVE_MIN, in both modes under the dim VL (0.94 V
-       at tt, 0.97 V at ss_cold, 0.87 V at ff_hot, bench ``vlvh_levels``). Only that
+       at tt, 0.97 V at ss_cold, 0.87 V at ff_hot, schematic, bench ``vlvh_levels``). Only that
        brown-out level clears the latch.
      - ``latch`` walks VAUX through two dim cycles and a brown-out, and prints
        ``dim_clears`` (row ``main_enable_dim``) and ``brownout_clears``.
@@ -91,7 +91,7 @@ covers the case, or says that nothing covers it yet.
      - Bound the whole ff_hot standby load on VAUX, latches and control included, to about
        10 nA up to 1.3 V, and all VAUX loads at 50 nW available, clocks and gate drive
        included, to 15 nW.
-     - Open. ``alwayson`` at ff_hot prints 83 nW for the always-on blocks alone, and
+     - Open. ``alwayson`` at ff_hot prints 83 nW (schematic) for the always-on blocks alone, and
        ``coldstart`` and ``efficiency`` at ff_hot show the cost; the bound stands on the
        pending list.
    * - R11
