@@ -32,13 +32,13 @@ C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=xivl VGND=VSS VNB=VSS VPB=VAUX VPWR=
 C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=ABOVE_VL}
 C {lab_pin.sym} 40 0 0 1 {name=l2 sig_type=std_logic lab=BELOW_VL}
 T {reset held while VAUX is under VL} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 0 0 0 {name=MPSTOPa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 0 0 0 {name=MPSTOPa L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l3 sig_type=std_logic lab=STOP_m}
 C {lab_pin.sym} 480 0 0 0 {name=l4 sig_type=std_logic lab=BELOW_VL}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 520 0 0 1 {name=l6 sig_type=std_logic lab=VAUX}
-T {L=8 and 400 fF: no latch flip on a glitch of a few ns} 560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MPSTOPb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+T {L=8 nfets, L=6 pfets (L=8 hvt has a negative Pclm at ss) and 400 fF: no latch flip on a glitch of a few ns} 560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MPSTOPb L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l7 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 980 0 0 0 {name=l8 sig_type=std_logic lab=STOP_B}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 sig_type=std_logic lab=STOP_m}
@@ -56,12 +56,12 @@ C {lab_pin.sym} 2020 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=CSTOP model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -30 0 0 {name=l19 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 2500 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 250 0 0 {name=MPSTOPBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 250 0 0 {name=MPSTOPBa L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 280 0 1 {name=l21 sig_type=std_logic lab=STOPB_m}
 C {lab_pin.sym} -20 250 0 0 {name=l22 sig_type=std_logic lab=ABOVE_VH}
 C {lab_pin.sym} 20 220 0 1 {name=l23 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 250 0 1 {name=l24 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 250 0 0 {name=MPSTOPBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 250 0 0 {name=MPSTOPBb L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 280 0 1 {name=l25 sig_type=std_logic lab=STOP_B}
 C {lab_pin.sym} 480 250 0 0 {name=l26 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 520 220 0 1 {name=l27 sig_type=std_logic lab=STOPB_m}
@@ -83,12 +83,12 @@ C {sky130_stdcells/inv_1.sym} 2500 250 0 0 {name=xivm VGND=VSS VNB=VSS VPB=VAUX 
 C {lab_pin.sym} 2460 250 0 0 {name=l39 sig_type=std_logic lab=ABOVE_MIN}
 C {lab_pin.sym} 2540 250 0 1 {name=l40 sig_type=std_logic lab=BELOW_MIN}
 T {under 1.0 V, below the dim VL, so aux restarts never clear it} 2560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 500 0 0 {name=MPENa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 500 0 0 {name=MPENa L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l41 sig_type=std_logic lab=EN_m}
 C {lab_pin.sym} -20 500 0 0 {name=l42 sig_type=std_logic lab=BELOW_MIN}
 C {lab_pin.sym} 20 470 0 1 {name=l43 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 500 0 1 {name=l44 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 500 0 0 {name=MPENb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 500 0 0 {name=MPENb L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 530 0 1 {name=l45 sig_type=std_logic lab=MAIN_EN}
 C {lab_pin.sym} 480 500 0 0 {name=l46 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 520 470 0 1 {name=l47 sig_type=std_logic lab=EN_m}
@@ -106,12 +106,12 @@ C {lab_pin.sym} 1520 500 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CEN model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 0 {name=l57 sig_type=std_logic lab=MAIN_EN}
 C {lab_pin.sym} 2000 530 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 500 0 0 {name=MPENBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 500 0 0 {name=MPENBa L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2520 530 0 1 {name=l59 sig_type=std_logic lab=ENB_m}
 C {lab_pin.sym} 2480 500 0 0 {name=l60 sig_type=std_logic lab=ABOVE_VH}
 C {lab_pin.sym} 2520 470 0 1 {name=l61 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 2520 500 0 1 {name=l62 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 750 0 0 {name=MPENBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 750 0 0 {name=MPENBb L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 780 0 1 {name=l63 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} -20 750 0 0 {name=l64 sig_type=std_logic lab=MAIN_EN}
 C {lab_pin.sym} 20 720 0 1 {name=l65 sig_type=std_logic lab=ENB_m}
@@ -137,17 +137,21 @@ C {sky130_stdcells/nor2_1.sym} 2500 750 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VAUX
 C {lab_pin.sym} 2440 730 0 0 {name=l80 sig_type=std_logic lab=WR1}
 C {lab_pin.sym} 2440 770 0 0 {name=l81 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 2560 750 0 1 {name=l82 sig_type=std_logic lab=BR_DIM}
-C {sky130_stdcells/or2_1.sym} 0 1000 0 0 {name=xcold VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 0 1000 0 0 {name=xcold VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 980 0 0 {name=l83 sig_type=std_logic lab=BR_DIM}
 C {lab_pin.sym} -60 1020 0 0 {name=l84 sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 60 1000 0 1 {name=l85 sig_type=std_logic lab=BR_RST}
+C {lab_pin.sym} 60 1000 0 1 {name=l85 sig_type=std_logic lab=BR_RSTB}
+C {sky130_stdcells/inv_1.sym} 250 1000 0 0 {name=xcoldi VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 210 1000 0 0 {name=l201 sig_type=std_logic lab=BR_RSTB}
+C {lab_pin.sym} 290 1000 0 1 {name=l202 sig_type=std_logic lab=BR_RST}
+T {nor2 and inv in place of or2_1, whose small nfet sits in a model bin that warns at ss} 60 1060 0 0 0.2 0.2 {}
 T {held dim until the first VH: bright VH is out of reach at cold start} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1000 0 0 {name=MPBRa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1000 0 0 {name=MPBRa L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 1030 0 1 {name=l86 sig_type=std_logic lab=BR_m}
 C {lab_pin.sym} 480 1000 0 0 {name=l87 sig_type=std_logic lab=BR_RST}
 C {lab_pin.sym} 520 970 0 1 {name=l88 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 520 1000 0 1 {name=l89 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 1000 0 0 {name=MPBRb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 1000 0 0 {name=MPBRb L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 1030 0 1 {name=l90 sig_type=std_logic lab=BRIGHT}
 C {lab_pin.sym} 980 1000 0 0 {name=l91 sig_type=std_logic lab=BRIGHT_B}
 C {lab_pin.sym} 1020 970 0 1 {name=l92 sig_type=std_logic lab=BR_m}
@@ -165,12 +169,12 @@ C {lab_pin.sym} 2020 1000 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 1000 0 0 {name=CBR model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 970 0 0 {name=l102 sig_type=std_logic lab=BRIGHT}
 C {lab_pin.sym} 2500 1030 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1250 0 0 {name=MPBRBa L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1250 0 0 {name=MPBRBa L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1280 0 1 {name=l104 sig_type=std_logic lab=BRB_m}
 C {lab_pin.sym} -20 1250 0 0 {name=l105 sig_type=std_logic lab=BR_SET}
 C {lab_pin.sym} 20 1220 0 1 {name=l106 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 1250 0 1 {name=l107 sig_type=std_logic lab=VAUX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1250 0 0 {name=MPBRBb L=8 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 1250 0 0 {name=MPBRBb L=6 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 1280 0 1 {name=l108 sig_type=std_logic lab=BRIGHT_B}
 C {lab_pin.sym} 480 1250 0 0 {name=l109 sig_type=std_logic lab=BRIGHT}
 C {lab_pin.sym} 520 1220 0 1 {name=l110 sig_type=std_logic lab=BRB_m}
@@ -219,18 +223,21 @@ C {sky130_stdcells/buf_1.sym} 500 1750 0 0 {name=xc1 VGND=VSS VNB=VSS VPB=VAUX V
 C {lab_pin.sym} 460 1750 0 0 {name=l140 sig_type=std_logic lab=WR1}
 C {lab_pin.sym} 540 1750 0 1 {name=l141 sig_type=std_logic lab=C1}
 T {C1: 100 pF more per stage from WR3 up} 560 1690 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 1000 1750 0 0 {name=xc0 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 1000 1750 0 0 {name=xc0 VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 940 1730 0 0 {name=l142 sig_type=std_logic lab=G6}
 C {lab_pin.sym} 940 1770 0 0 {name=l143 sig_type=std_logic lab=WR2}
-C {lab_pin.sym} 1060 1750 0 1 {name=l144 sig_type=std_logic lab=C0}
+C {lab_pin.sym} 1060 1750 0 1 {name=l144 sig_type=std_logic lab=C0B}
+C {sky130_stdcells/inv_1.sym} 1250 1750 0 0 {name=xc0i VGND=VSS VNB=VSS VPB=VAUX VPWR=VAUX prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1210 1750 0 0 {name=l203 sig_type=std_logic lab=C0B}
+C {lab_pin.sym} 1290 1750 0 1 {name=l204 sig_type=std_logic lab=C0}
 T {C0: 50 pF more in WR2, WR4 and WR5} 1060 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MPA L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MPA L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1780 0 1 {name=l145 sig_type=std_logic lab=VMAX}
 C {lab_pin.sym} 1480 1750 0 0 {name=l146 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1520 1720 0 1 {name=l147 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1520 1750 0 1 {name=l148 sig_type=std_logic lab=VMAX}
-T {VMAX = higher of VAUX and VOUT} 1560 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1750 0 0 {name=MPO L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {VMAX = higher of VAUX and VOUT; L=1 cuts the VAUX-to-VOUT leak at ff 70 C from 0.7 nA to a few pA} 1560 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1750 0 0 {name=MPO L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1780 0 1 {name=l149 sig_type=std_logic lab=VMAX}
 C {lab_pin.sym} 1980 1750 0 0 {name=l150 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 2020 1720 0 1 {name=l151 sig_type=std_logic lab=VOUT}

@@ -59,12 +59,12 @@ C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1840 30 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {divider stage, W=8 for a 5 us tap settling} 1780 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 240 0 0 {name=MUP_MIN L=1 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 240 0 0 {name=MUP_MIN L=1 W=1.05 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} -20 240 0 0 {name=l34 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 20 210 0 1 {name=l35 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 240 0 1 {name=l36 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, VSG 5/8 VAUX, m=4 for about 80 pA at 1.0 V} -40 290 0 0 0.15 0.15 {}
+T {hvt pull-up, VSG 5/8 VAUX, m=4 for about 80 pA at 1.0 V; W=1.05 because W=1 warns at ss and W=0.99 at ff} -40 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 240 0 0 {name=MHYS_MIN L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 270 0 1 {name=l37 sig_type=std_logic lab=HYST_MIN}
 C {lab_pin.sym} 240 240 0 0 {name=l38 sig_type=std_logic lab=TAP3}
@@ -95,19 +95,19 @@ C {lab_pin.sym} 1280 240 0 0 {name=l54 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} 1320 210 0 1 {name=l55 sig_type=std_logic lab=STARVE_P_MIN}
 C {lab_pin.sym} 1320 240 0 1 {name=l56 sig_type=std_logic lab=VAUX}
 T {second stage, minimum L keeps the sense node light} 1260 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 240 0 0 {name=MS2N_MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 240 0 0 {name=MS2N_MIN L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 210 0 1 {name=l57 sig_type=std_logic lab=SENSE_MIN_B}
 C {lab_pin.sym} 1540 240 0 0 {name=l58 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} 1580 270 0 1 {name=l59 sig_type=std_logic lab=STARVE_N_MIN}
 C {lab_pin.sym} 1580 240 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {second stage, minimum L keeps the sense node light} 1520 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 240 0 0 {name=MS2SN_MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {second stage, L=0.2 keeps the sense node light and the nfet out of the bins that warn} 1520 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 240 0 0 {name=MS2SN_MIN L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 210 0 1 {name=l61 sig_type=std_logic lab=STARVE_N_MIN}
 C {lab_pin.sym} 1800 240 0 0 {name=l62 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 270 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 240 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MUP_VL_DIM L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V; L=1.1 because L=1 warns at ff} 1780 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MUP_VL_DIM L=1 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l65 sig_type=std_logic lab=SENSE_VL_DIM}
 C {lab_pin.sym} -20 480 0 0 {name=l66 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 20 450 0 1 {name=l67 sig_type=std_logic lab=VAUX}
@@ -143,25 +143,25 @@ C {lab_pin.sym} 1280 480 0 0 {name=l86 sig_type=std_logic lab=SENSE_VL_DIM}
 C {lab_pin.sym} 1320 450 0 1 {name=l87 sig_type=std_logic lab=STARVE_P_VL_DIM}
 C {lab_pin.sym} 1320 480 0 1 {name=l88 sig_type=std_logic lab=VAUX}
 T {second stage, minimum L keeps the sense node light} 1260 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MS2N_VL_DIM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MS2N_VL_DIM L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 450 0 1 {name=l89 sig_type=std_logic lab=SENSE_VL_DIM_B}
 C {lab_pin.sym} 1540 480 0 0 {name=l90 sig_type=std_logic lab=SENSE_VL_DIM}
 C {lab_pin.sym} 1580 510 0 1 {name=l91 sig_type=std_logic lab=STARVE_N_VL_DIM}
 C {lab_pin.sym} 1580 480 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {second stage, minimum L keeps the sense node light} 1520 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 480 0 0 {name=MS2SN_VL_DIM L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {second stage, L=0.2 keeps the sense node light and the nfet out of the bins that warn} 1520 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 480 0 0 {name=MS2SN_VL_DIM L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 450 0 1 {name=l93 sig_type=std_logic lab=STARVE_N_VL_DIM}
 C {lab_pin.sym} 1800 480 0 0 {name=l94 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 510 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 480 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 720 0 0 {name=MUP_VH_DIM L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 720 0 0 {name=MUP_VH_DIM L=1 W=1.05 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=SENSE_VH_DIM}
 C {lab_pin.sym} -20 720 0 0 {name=l98 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 20 690 0 1 {name=l99 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 720 0 1 {name=l100 sig_type=std_logic lab=VAUX}
 T {hvt pull-up, VSG VAUX/2, m=3} -40 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 720 0 0 {name=MHYS_VH_DIM L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 720 0 0 {name=MHYS_VH_DIM L=2 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 750 0 1 {name=l101 sig_type=std_logic lab=HYST_VH_DIM}
 C {lab_pin.sym} 240 720 0 0 {name=l102 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 280 690 0 1 {name=l103 sig_type=std_logic lab=VAUX}
@@ -191,19 +191,19 @@ C {lab_pin.sym} 1280 720 0 0 {name=l118 sig_type=std_logic lab=SENSE_VH_DIM}
 C {lab_pin.sym} 1320 690 0 1 {name=l119 sig_type=std_logic lab=STARVE_P_VH_DIM}
 C {lab_pin.sym} 1320 720 0 1 {name=l120 sig_type=std_logic lab=VAUX}
 T {second stage, minimum L keeps the sense node light} 1260 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MS2N_VH_DIM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MS2N_VH_DIM L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 690 0 1 {name=l121 sig_type=std_logic lab=SENSE_VH_DIM_B}
 C {lab_pin.sym} 1540 720 0 0 {name=l122 sig_type=std_logic lab=SENSE_VH_DIM}
 C {lab_pin.sym} 1580 750 0 1 {name=l123 sig_type=std_logic lab=STARVE_N_VH_DIM}
 C {lab_pin.sym} 1580 720 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {second stage, minimum L keeps the sense node light} 1520 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 720 0 0 {name=MS2SN_VH_DIM L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {second stage, L=0.2 keeps the sense node light and the nfet out of the bins that warn} 1520 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 720 0 0 {name=MS2SN_VH_DIM L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 690 0 1 {name=l125 sig_type=std_logic lab=STARVE_N_VH_DIM}
 C {lab_pin.sym} 1800 720 0 0 {name=l126 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 750 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 720 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 960 0 0 {name=MUP_VL_BRIGHT L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 960 0 0 {name=MUP_VL_BRIGHT L=1 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l129 sig_type=std_logic lab=SENSE_VL_BRIGHT}
 C {lab_pin.sym} -20 960 0 0 {name=l130 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 20 930 0 1 {name=l131 sig_type=std_logic lab=VAUX}
@@ -239,24 +239,24 @@ C {lab_pin.sym} 1280 960 0 0 {name=l150 sig_type=std_logic lab=SENSE_VL_BRIGHT}
 C {lab_pin.sym} 1320 930 0 1 {name=l151 sig_type=std_logic lab=STARVE_P_VL_BRIGHT}
 C {lab_pin.sym} 1320 960 0 1 {name=l152 sig_type=std_logic lab=VAUX}
 T {second stage, minimum L keeps the sense node light} 1260 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=MS2N_VL_BRIGHT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=MS2N_VL_BRIGHT L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 930 0 1 {name=l153 sig_type=std_logic lab=SENSE_VL_BRIGHT_B}
 C {lab_pin.sym} 1540 960 0 0 {name=l154 sig_type=std_logic lab=SENSE_VL_BRIGHT}
 C {lab_pin.sym} 1580 990 0 1 {name=l155 sig_type=std_logic lab=STARVE_N_VL_BRIGHT}
 C {lab_pin.sym} 1580 960 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {second stage, minimum L keeps the sense node light} 1520 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 960 0 0 {name=MS2SN_VL_BRIGHT L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {second stage, L=0.2 keeps the sense node light and the nfet out of the bins that warn} 1520 1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 960 0 0 {name=MS2SN_VL_BRIGHT L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 930 0 1 {name=l157 sig_type=std_logic lab=STARVE_N_VL_BRIGHT}
 C {lab_pin.sym} 1800 960 0 0 {name=l158 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 990 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 960 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=MUP_VH_BRIGHT L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=MUP_VH_BRIGHT L=1.8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l161 sig_type=std_logic lab=SENSE_VH_BRIGHT}
 C {lab_pin.sym} -20 1200 0 0 {name=l162 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 20 1170 0 1 {name=l163 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 1200 0 1 {name=l164 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, L=2 halves the unit current} -40 1250 0 0 0.15 0.15 {}
+T {hvt pull-up, L=1.8 about halves the unit current; L=2 sits in bins that warn} -40 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 1200 0 0 {name=MHYS_VH_BRIGHT L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 1230 0 1 {name=l165 sig_type=std_logic lab=HYST_VH_BRIGHT}
 C {lab_pin.sym} 240 1200 0 0 {name=l166 sig_type=std_logic lab=TAP4}
@@ -287,13 +287,13 @@ C {lab_pin.sym} 1280 1200 0 0 {name=l182 sig_type=std_logic lab=SENSE_VH_BRIGHT}
 C {lab_pin.sym} 1320 1170 0 1 {name=l183 sig_type=std_logic lab=STARVE_P_VH_BRIGHT}
 C {lab_pin.sym} 1320 1200 0 1 {name=l184 sig_type=std_logic lab=VAUX}
 T {second stage, minimum L keeps the sense node light} 1260 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1200 0 0 {name=MS2N_VH_BRIGHT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1200 0 0 {name=MS2N_VH_BRIGHT L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 1 {name=l185 sig_type=std_logic lab=SENSE_VH_BRIGHT_B}
 C {lab_pin.sym} 1540 1200 0 0 {name=l186 sig_type=std_logic lab=SENSE_VH_BRIGHT}
 C {lab_pin.sym} 1580 1230 0 1 {name=l187 sig_type=std_logic lab=STARVE_N_VH_BRIGHT}
 C {lab_pin.sym} 1580 1200 0 1 {name=l188 sig_type=std_logic lab=VSS}
-T {second stage, minimum L keeps the sense node light} 1520 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1200 0 0 {name=MS2SN_VH_BRIGHT L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {second stage, L=0.2 keeps the sense node light and the nfet out of the bins that warn} 1520 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1200 0 0 {name=MS2SN_VH_BRIGHT L=1.1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 1170 0 1 {name=l189 sig_type=std_logic lab=STARVE_N_VH_BRIGHT}
 C {lab_pin.sym} 1800 1200 0 0 {name=l190 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 1230 0 1 {name=l191 sig_type=std_logic lab=VSS}
