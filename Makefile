@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists unit efficiency check signoff clean
+.PHONY: all deps netlists unit efficiency check signoff crossing crossing-blocks crossing-harvester clean
 
 all: netlists
 
@@ -33,6 +33,27 @@ signoff: netlists
 check: unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# crossings of the ranges, outside CI (make -j4 crossing); each run's log lands in build/crossing/
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_rc_high ff_hot_low_aux
+CROSSING_BENCHES := photodiode alwayson latch vlvh_levels ramp auxstart trim
+CROSSING_BLOCKS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossing/%.$(corner).log))
+CROSSING_HARVESTER := $(foreach corner,tt ss_cold ff_hot,build/crossing/efficiency_range.$(corner).log)
+
+crossing: crossing-blocks crossing-harvester
+crossing-blocks: $(CROSSING_BLOCKS)
+crossing-harvester: $(CROSSING_HARVESTER)
+
+# a run that misses a row still leaves its log, which the README records
+build/crossing/efficiency_range.%.log: netlists
+	@mkdir -p $(dir $@)
+	-signoff sim crossing/hiplux.toml efficiency --corner $* --at vmpp=0.2,0.5 > $@ 2>&1
+	@tail -n 12 $@
+
+build/crossing/%.log: netlists
+	@mkdir -p $(dir $@)
+	-signoff sim crossing/hiplux.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 > $@ 2>&1
+	@tail -n 12 $@
 
 clean:
 	rm -rf build

@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
-"""Highest VAUX with 10 uW available, through the first VH crossing and operation.
+"""Highest VAUX with 10 uW available, through the first VH crossing and the first bright aux cycle.
 
-The transient pauses at the first main enable (the first VH crossing) and ends OPERATION
-later. At 10 uW the main clock runs fast: the run at ff_hot took 89 minutes of one core, so
-the run may take up to 120 minutes.
+The transient pauses at the first main enable and at the aux stop that follows it, then at
+the first aux restart with BRIGHT high, and ends TAIL after STOP rises again at the bright VH.
+STOP can still be low when the main enable sets, so the restart is only looked for once the
+aux has stopped.
 """
 
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -16,26 +19,51 @@ from hiplux import harvester, measure  # noqa: E402
 
 POWER = 10e-6
 STOP = 25e-3
-OPERATION = 2e-3
-MARGIN = 10e-6  # the pause comes at 0.7 V of the main enable, the measured edge a little later
+# VAUX overshoots for a few clock periods after STOP rises
+TAIL = 50e-6
+SIGNALS = ("vaux", "main_en", "stop", "bright", "vpd")
+
+
+def stops(tail=TAIL):
+    high = measure.LOGIC_HIGH
+    return [f"v(xcore.main_en) > {high}",
+            f"v(xcore.stop) > {high}",
+            f"v(xcore.stop) < {high} when v(xcore.bright) > {high}",
+            f"v(xcore.stop) > {high}",
+            (f"let tend = tpause + {tail:g}", "time > $&tend")]
+
+
+def bright_cycle(time, signals, tail=TAIL):
+    """First VH crossing, then the first aux restart with BRIGHT high and the VH crossing
+    that ends it. A run that stops short of any of them fails."""
+    high = measure.LOGIC_HIGH
+    enable = measure.crossings(time, signals["main_en"], high, "rise")
+    if len(enable) == 0:
+        raise measure.MeasurementError("VAUX never reached VH")
+    bright = signals["bright"] > high
+    restarts = [t for t in measure.crossings(time, signals["stop"], high, "fall")
+                if t > enable[0] and np.interp(t, time, bright.astype(float)) > 0.5]
+    if not restarts:
+        raise measure.MeasurementError("no aux restart with BRIGHT high after the first VH crossing")
+    ends = [t for t in measure.crossings(time, signals["stop"], high, "rise") if t > restarts[0]]
+    if not ends:
+        raise measure.MeasurementError("the first bright aux cycle did not reach VH")
+    if time[-1] - ends[0] < 0.9 * tail:
+        raise measure.MeasurementError("the run ended before the tail after the bright VH crossing")
+    return float(enable[0]), float(restarts[0]), float(ends[0])
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     photodiode = harvester.size_photodiode(workdir, POWER)
     codes = {trigger: harvester.MID_CODE for trigger in harvester.TRIGGERS}
-    stops = ["v(xcore.main_en) > 0.7",
-             (f"let tend = tpause + {OPERATION + MARGIN:g}", "time > $&tend")]
     time, signals = harvester.run(workdir, harvester.step_light(photodiode["iph"]), codes, STOP,
-                                  name="auxmax", stop_when=stops, timeout=7200)
-    enable = measure.crossings(time, signals["main_en"], 0.5 * signals["vaux"].max(), "rise")
-    if len(enable) == 0:
-        raise measure.MeasurementError("VAUX never reached VH")
-    if time[-1] - enable[0] < OPERATION:
-        raise measure.MeasurementError(
-            f"less than {1e3 * OPERATION:g} ms of operation after the first VH crossing")
+                                  name="auxmax", names=SIGNALS, stop_when=stops())
+    enable, restart, end = bright_cycle(time, signals)
     print(f"vaux_max_v = {signals['vaux'].max():.6g}")
-    print(f"t_enable_ms = {1e3 * enable[0]:.6g}")
+    print(f"t_enable_ms = {1e3 * enable:.6g}")
+    print(f"t_bright_restart_ms = {1e3 * restart:.6g}")
+    print(f"t_bright_vh_ms = {1e3 * end:.6g}")
     print(f"vmpp_v = {photodiode['vmpp']:.6g}")
 
 

@@ -35,10 +35,14 @@ def stops(settle=efficiency.SETTLE):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    photodiode = harvester.size_photodiode(workdir, POWER)
+    # the crossing runs move the maximum-power point to the ends of the photodiode's range
+    if "SIGNOFF_VMPP" in os.environ:
+        photodiode = harvester.size_for_mpp(workdir, POWER, float(os.environ["SIGNOFF_VMPP"]))
+    else:
+        photodiode = harvester.size_photodiode(workdir, POWER)
     codes = trim.search_codes(workdir)
-    time, signals = harvester.run(workdir, harvester.step_light(photodiode["iph"]), codes, STOP,
-                                  stop_when=stops())
+    light = harvester.step_light(photodiode["iph"], photodiode["units"])
+    time, signals = harvester.run(workdir, light, codes, STOP, stop_when=stops())
     results = efficiency.figures(time, signals, vdd, photodiode["pmpp"], photodiode["vmpp"])
     for trigger in harvester.TRIGGERS:
         results[f"code{trigger}"] = codes[trigger]

@@ -1,6 +1,7 @@
 * Main-enable latch through dim aux cycles and a brown-out
 * VAUX walks twice down through the dim VL, where the aux pump restarts, then down to 0.8 V.
-* The main enable must stay set through the dim cycles and clear once, in the brown-out.
+* The main enable must be set before the first dip, stay set through the dim cycles and
+* clear in the brown-out. hiplux.rails reads the waveforms and counts the clears.
 
 * Ramps of about 1 mV/us, as the 100 pF rail moves in dim light at ff_hot. The rail detectors
 * carry a few pA at ss_cold and answer there 1 to 3 ms after the rail has moved, so the dim
@@ -26,14 +27,8 @@ cen main_en 0 30f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vaux) v(main_en) v(stop)
+save v(vaux) v(main_en)
 tran 1u 16m 0 2u
-meas tran enable_set when v(main_en)=0.6 rise=1
-meas tran first_clear when v(main_en)=0.6 fall=1
-meas tran aux_restart when v(stop)=0.6 fall=2
-let dim_clears = first_clear lt 10m
-let brownout_clears = first_clear ge 10m
-echo "dim_clears = $&dim_clears"
-echo "brownout_clears = $&brownout_clears"
+wrdata latch.txt v(vaux) v(main_en)
 .endc
 .end

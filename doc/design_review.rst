@@ -118,3 +118,114 @@ covers the case, or says that nothing covers it yet.
      - On CAL_GO, force the dim VL/VH levels, start the search once VAUX is down at 1.3 V,
        and keep the dim levels until the codes are loaded.
      - Not covered yet. It needs the calibration logic; the rule stands on the pending list.
+
+Review of the first harvester
+-----------------------------
+
+The first harvester on transistors was then read as netlists and run block by block at tt,
+ss_cold and ff_hot. The cases below were shown by those runs (schematic). R23 to R27 concern
+the detector bank's temperature law, decision time, trim step and drawing; they are open and
+wait for the bank's redesign.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At ss, 0 C the aux clock ran at about 1.2 kHz at VPD 0.35 V with 170 us driver edges,
+       and the aux pump gave about 2 nA into 1.0 to 1.3 V, so VAUX needed about 60 ms to
+       reach VH.
+     - blocks cold start
+     - Reference with a flatter temperature law, aux clock of at least 5 kHz at ss_cold and
+       0.35 V, aux pump drivers from VPD with their bodies tied to their gates, and 20 pF
+       flying stages.
+     - ``coldstart`` at ss_cold and the aux-only cold start ``auxstart`` at every corner.
+   * - R15
+     - At ff_hot the aux clock ran at 330 kHz at VPD 0.35 V, the aux pump drew ten times the
+       photodiode's current, VPD collapsed to 0.21 V and VAUX stalled.
+     - blocks cold start
+     - The reference is one nfet_01v8_lvt diode from VPD, whose current at a fixed VPD moves
+       far less over the corners, and osc_aux stops in bursts while VPD is under a trip near
+       the maximum-power point, set by the nfet_01v8 to nfet_01v8_lvt threshold difference.
+     - ``auxstart`` prints mean VPD against the maximum-power point (row
+       ``auxstart_tracking``), and ``coldstart`` at ff_hot.
+   * - R16
+     - At ff_hot the always-on blocks drew 83 nW from a 1.3 V rail. iref_tune alone took
+       31.7 nA, because its VAUX copy ran at 0.9 V of drain and the VBN_MAIN branch stayed on
+       with the main clock stopped.
+     - blocks cold start at ff_hot
+     - iref_tune's copies are cascoded and its VBN_MAIN branch is switched by MAIN_EN. The
+       rail detectors' and the bank's bias are bounded at ff_hot.
+     - ``alwayson`` prints each block's share and ``standby_nw`` (row ``standby_hot``).
+   * - R17
+     - At ss_cold and 1 uW, mean VPD sat 59 mV over the maximum-power point because the main
+       clock ran slow in the cold.
+     - margin of efficiency
+     - The main clock follows the same reference as the aux clock.
+     - ``efficiency`` prints ``track_mv`` (row ``tracking``).
+   * - R18
+     - The cold-start bench took the VH crossing at half of the run's own VAUX peak, so a run
+       that reached 0.28 mV could print a start time.
+     - false pass
+     - The crossing is ABOVE_VH over 0.7 V with VAUX at or above the dim VL, which the bench
+       measures at the same corner, and a run without it has no figure.
+     - Unit tests in tests/test_coldstart.py, with a waveform that never reaches VH.
+   * - R19
+     - ramp passed with LD370 stuck, latch passed if the main enable never set before the
+       first dip, vlvh_levels measured rising trips for a falling event.
+     - false pass
+     - ramp runs on the detectors, rail detectors and control alone at every corner and needs
+       exactly one WR2 edge while VPD falls from over 0.38 V to under 0.36 V. latch needs the
+       enable before the first dip. vlvh_levels reads the falling trips.
+     - Rows ``ramp_region_changes``, ``ramp_latch_clears``, ``main_enable_dim`` and
+       ``brownout_margin``, and unit tests in tests/test_rails.py.
+   * - R20
+     - The harvester decks ran at ngspice's default gmin and the trim search at 1e-15 S, so
+       the triggers in a harvester run sat up to 40 mV away from the trimmed ones.
+     - wrong figures
+     - One gmin, 1e-15 S, for every deck, from the sign-off configuration.
+     - Every bench.
+   * - R21
+     - The bench photodiode was up to 5.5e8 kit junction units copied by a current source,
+       with a series resistance under 1 uOhm, which stalled the transient at VPD.
+     - blocks cold start at ss_cold and CI time
+     - One junction with the kit photodiode's saturation currents, emission coefficient,
+       temperature law and capacitance at the chosen area.
+     - ``photodiode`` compares its I-V with the kit device at every corner (row
+       ``photodiode_match``).
+   * - R22
+     - The sign-off run took 113 minutes on eight cores.
+     - blocks every landing
+     - R21, stops at each figure's own end, and the light ramp on the detectors and control
+       alone.
+     - The CPU minutes of each bench in the README, from the sign-off run.
+   * - R28
+     - control used pfet_01v8_hvt at W=0.42 L=8, a bin with a negative Pclm at ss.
+     - model validity
+     - L=6.
+     - A run at ss with the model check on (recorded in doc/failures/control-hvt-bin.md).
+   * - R29
+     - A 3600 s wall-clock limit inside the benches lost figures on a shared machine.
+     - flaky CI
+     - No time limit inside a bench; a run ends at its stop conditions or its stop time.
+     - Unit tests of hiplux/ngspice.py.
+   * - R30
+     - At tt and 1 uW VPD swung 60 mV about its mean, and LD420 read high through the whole
+       run because the ripple's peaks reached its trigger.
+     - degrades tracking
+     - VPD ripple within 40 mV, and detectors that read the mean.
+     - ``efficiency`` prints the ripple (row ``vpd_ripple``) and each WR output's share of
+       the window.
+   * - R31
+     - The detectors came up high with VAUX and released 10 to 20 ms later, so every
+       efficiency window ran in WR5.
+     - blocks the tracking technique
+     - A READY input holds each detector's comparison node at VAUX (outputs low) until the
+       main enable is set. At tt, VPD 0.39 V, LD370 then reads high 1.7 ms after READY.
+     - ``efficiency`` prints each WR output's share and the region against mean VPD (row
+       ``region_match``), and ``ramp``.

@@ -3,12 +3,19 @@
 import numpy as np
 
 
+# Every VAUX-powered logic output is read here, whatever the rail
+LOGIC_HIGH = 0.7
+
+
 class MeasurementError(ValueError):
     pass
 
 
-def load_columns(path, names):
-    """Read an ngspice wrdata file written as time/value pairs, one pair per name."""
+def load_columns(path, names, rising=True):
+    """Read an ngspice wrdata file written as time/value pairs, one pair per name.
+
+    The scale (time, or a DC sweep's source) must rise unless rising is false.
+    """
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as exc:
@@ -18,12 +25,12 @@ def load_columns(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if rising and np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def _window(time, values, start, stop):
+def window(time, values, start, stop):
     if not start < stop:
         raise MeasurementError(f"empty window {start}..{stop}")
     if start < time[0] or stop > time[-1]:
@@ -35,22 +42,22 @@ def _window(time, values, start, stop):
 
 
 def average(time, values, start, stop):
-    t, v = _window(time, values, start, stop)
+    t, v = window(time, values, start, stop)
     return float(np.trapezoid(v, t) / (stop - start))
 
 
 def peak_to_peak(time, values, start, stop):
-    _, v = _window(time, values, start, stop)
+    _, v = window(time, values, start, stop)
     return float(v.max() - v.min())
 
 
 def minimum(time, values, start, stop):
-    _, v = _window(time, values, start, stop)
+    _, v = window(time, values, start, stop)
     return float(v.min())
 
 
 def maximum(time, values, start, stop):
-    _, v = _window(time, values, start, stop)
+    _, v = window(time, values, start, stop)
     return float(v.max())
 
 
@@ -70,10 +77,32 @@ def crossings(time, values, level, edge="rise"):
 
 def duty(time, values, level, start, stop):
     """Share of the window during which values are above level."""
-    t, v = _window(time, values, start, stop)
+    t, v = window(time, values, start, stop)
     return average(t, (v > level).astype(float), start, stop)
 
 
 def edges(time, values, level):
     """Number of crossings of level in either direction."""
     return len(crossings(time, values, level, "rise")) + len(crossings(time, values, level, "fall"))
+
+
+def first_together(time, conditions):
+    """First time at which every (values, level) pair is at or above its level.
+
+    The time is interpolated on the last condition to come true. None when they never
+    hold together.
+    """
+    held = [np.asarray(values) >= level for values, level in conditions]
+    together = np.logical_and.reduce(held)
+    index = np.nonzero(together)[0]
+    if len(index) == 0:
+        return None
+    first = index[0]
+    if first == 0:
+        return float(time[0])
+    times = []
+    for (values, level), holds in zip(conditions, held):
+        if not holds[first - 1]:
+            v0, v1 = values[first - 1], values[first]
+            times.append(time[first - 1] + (level - v0) * (time[first] - time[first - 1]) / (v1 - v0))
+    return float(max(times))

@@ -46,20 +46,24 @@ def corner_header():
     return Path(header).read_text() + "\n.include " + str(Path(netlist).resolve()) + "\n"
 
 
-def run(deck, workdir, name, expect=(), timeout=3600):
+def photodiode_include(header):
+    """The bench photodiode's include line, empty where the corner header already carries it."""
+    if "photodiode.spice" in header:
+        return ""
+    return f".include {Path(__file__).resolve().parent.parent / 'benches' / 'photodiode.spice'}"
+
+
+def run(deck, workdir, name, expect=()):
     """Run one deck in batch mode; return its printed figures.
 
     A non-zero exit, an error line or a missing expected figure raises SimulationError.
+    The run has no time limit of its own: signoff's bench minutes end a run that hangs.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: no result after {timeout} s") from exc
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (workdir / f"{name}.log").write_text(log)
     if done.returncode != 0:

@@ -44,12 +44,11 @@ class OutOfRange(ngspice.SimulationError):
 class Session:
     """An interactive ngspice process. Its mismatch sample holds for its whole life."""
 
-    def __init__(self, deck, workdir, name, timeout=900):
+    def __init__(self, deck, workdir, name):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / f"{name}.sp").write_text(deck)
         self.log = open(self.workdir / f"{name}.log", "w")
-        self.timeout = timeout
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.workdir, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, bufsize=1)
@@ -69,10 +68,7 @@ class Session:
         self.process.stdin.flush()
         out = []
         while True:
-            try:
-                line = self.lines.get(timeout=self.timeout)
-            except queue.Empty:
-                raise ngspice.SimulationError(f"no answer from ngspice after {self.timeout} s") from None
+            line = self.lines.get()
             if line is None:
                 raise ngspice.SimulationError("ngspice ended: " + " | ".join(out[-5:]))
             if line.strip() == DONE:
@@ -127,8 +123,6 @@ def bench_deck(vhost):
         f"cwire{k} wr{k} 0 10f" for k in range(len(TRIGGERS)))
     return f"""* HIPLUX trim bench: detector bank behind the calibration divider
 {ngspice.corner_header()}
-* the bank runs on picoamperes in the cold slow corner, far below the default junction shunt
-.option gmin=1e-15
 vaux vaux 0 {CAL_VAUX}
 vhostref host 0 {vhost}
 rhost host vhost {HOST_RESISTANCE:g}

@@ -78,3 +78,20 @@ def test_edges_counts_both_directions():
     assert measure.edges(time, square, 0.5) == 3
     assert measure.edges(time, 1 - square, 0.5) == 3
     assert measure.edges(time, np.zeros_like(time), 0.5) == 0
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.3, 0.6, 0.6), (0.6, 0.3, 0.6), (0.2, 0.2, 0.2)])
+def test_first_together_waits_for_the_later_condition(first, second, expected):
+    time = np.linspace(0, 1, 1001)
+    conditions = [(time - first, 0.0), (2 * (time - second), 0.0)]
+    assert measure.first_together(time, conditions) == pytest.approx(expected, abs=1e-9)
+
+
+def test_first_together_never():
+    time = np.linspace(0, 1, 101)
+    assert measure.first_together(time, [(time, 0.5), (1 - time, 0.8)]) is None
+
+
+def test_first_together_from_the_start():
+    time = np.linspace(0, 1, 101)
+    assert measure.first_together(time, [(np.ones_like(time), 0.5)]) == 0.0

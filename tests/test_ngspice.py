@@ -31,3 +31,13 @@ def test_missing_header_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.corner_header()
+
+
+def test_a_run_has_no_time_limit_of_its_own():
+    import inspect
+    assert "timeout" not in inspect.signature(ngspice.run).parameters
+
+
+@pytest.mark.parametrize("header, lines", [('.include "/x/benches/photodiode.spice"\n', 0), (".temp 27\n", 1)])
+def test_photodiode_included_only_where_the_header_lacks_it(header, lines):
+    assert len(ngspice.photodiode_include(header).splitlines()) == lines

@@ -100,3 +100,11 @@ def test_session_errors_raise(tmp_path):
             session.command("alter nothing dc=1")
         with pytest.raises(ngspice.SimulationError):
             session.values("v(nowhere)")
+
+
+def test_the_trim_deck_takes_gmin_from_the_corner_header(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text(".option seed=1 gmin=1e-15\n")
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert trim.bench_deck(0.5).count("gmin=") == 1
