@@ -9,7 +9,7 @@ xdetectors VPD TAP250 TAP310 TAP370 TAP420 CAL_SEL HALF LOAD
 + T370_0 T370_1 T370_2 T370_3 T420_0 T420_1 T420_2 T420_3
 + WR0 WR1 WR2 WR3 VAUX VSS detector_bank
 xdivider VHOST TAP250 TAP310 TAP370 TAP420 DIV_EN VAUX VSS cal_divider
-xreference VPD VAUX VBN_AUX VBN_MAIN VSS iref_tune
+xreference VPD VAUX MAIN_EN VBN_AUX VBN_MAIN VSS iref_tune
 xrails VAUX BRIGHT ABOVE_VL ABOVE_VH ABOVE_MIN VSS vlvh_detector
 xcontrol VAUX VOUT VMAX WR0 WR1 WR2 WR3 ABOVE_VL ABOVE_VH ABOVE_MIN CAL STOP MAIN_EN BRIGHT
 + G4 G5 G6 G7 K5 K6 K7 C0 C1 VSS control
