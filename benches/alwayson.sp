@@ -7,6 +7,10 @@ raux auxsrc vaux 1k
 vpdsrc pdsrc 0 pwl(0 0 1m 0.42 5m 0.42 6m 0.22 16m 0.45)
 rpd pdsrc vpd 1k
 vbright brightsrc 0 0
+
+* detectors released once the rail is up, as the main enable does in the macro
+vready readysrc 0 pwl(0 0 1.5m 0 1.51m 1.3)
+rready readysrc ready 10k
 rbright brightsrc bright 10k
 
 * detector codes at mid-scale (1000), calibration idle, latches transparent
@@ -19,7 +23,7 @@ rtaps taps 0 100k
 xbank vpd taps taps taps taps cal_sel half load
 + code_low code_low code_low code_high code_low code_low code_low code_high
 + code_low code_low code_low code_high code_low code_low code_low code_high
-+ wr0 wr1 wr2 wr3 vaux_bank 0 detector_bank
++ wr0 wr1 wr2 wr3 vaux_bank 0 ready detector_bank
 vmbank vaux vaux_bank 0
 
 xiref vpd vaux 0 vbn_aux vbn_main 0 iref_tune

@@ -23,7 +23,7 @@ rtaps taps 0 100k
 xbank vpd taps taps taps taps cal_sel half load
 + code_low code_low code_low code_high code_low code_low code_low code_high
 + code_low code_low code_low code_high code_low code_low code_low code_high
-+ wr0 wr1 wr2 wr3 vaux 0 detector_bank
++ wr0 wr1 wr2 wr3 vaux 0 main_en detector_bank
 xrails vaux bright above_vl above_vh above_min 0 vlvh_detector
 xcontrol vaux vout vmax wr0 wr1 wr2 wr3 above_vl above_vh above_min cal stop main_en bright
 + g4 g5 g6 g7 k5 k6 k7 c0 c1 0 control

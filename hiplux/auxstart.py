@@ -38,13 +38,13 @@ rtaps taps 0 100k
 xdetectors vpd taps taps taps taps cal_sel half load
 + t250_0 t250_1 t250_2 t250_3 t310_0 t310_1 t310_2 t310_3
 + t370_0 t370_1 t370_2 t370_3 t420_0 t420_1 t420_2 t420_3
-+ wr0 wr1 wr2 wr3 vaux 0 detector_bank
++ wr0 wr1 wr2 wr3 vaux 0 main_en detector_bank
 xreference vpd vaux main_en vbn_aux vbn_main 0 iref_tune
 xrails vaux bright above_vl above_vh above_min 0 vlvh_detector
 xcontrol vaux vout vmax wr0 wr1 wr2 wr3 above_vl above_vh above_min cal stop main_en bright
 + g4 g5 g6 g7 k5 k6 k7 c0 c1 0 control
 xaux_clock vpd vbn_aux stop ph1a ph2a 0 osc_aux
-xaux_pump vpd ph1a ph2a vaux 0 aux_pump
+xaux_pump vpd ph1a ph2a vaux 0 stop aux_pump
 
 * loads of the absent main converter: osc_main's mirror gates, the pump's switch gates
 cmain_bias vbn_main 0 200f

@@ -34,7 +34,7 @@ DONE = "trim-session-done"
 CONTROLS = ["cal_sel", "half", "load", "div_en"] + [f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH)]
 BANK_PINS = ("vpd tap250 tap310 tap370 tap420 cal_sel half load "
              + " ".join(f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH))
-             + " wr0 wr1 wr2 wr3 vaux 0")
+             + " wr0 wr1 wr2 wr3 vaux 0 vaux")
 
 
 class OutOfRange(ngspice.SimulationError):

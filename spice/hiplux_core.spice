@@ -7,7 +7,7 @@
 xdetectors VPD TAP250 TAP310 TAP370 TAP420 CAL_SEL HALF LOAD
 + T250_0 T250_1 T250_2 T250_3 T310_0 T310_1 T310_2 T310_3
 + T370_0 T370_1 T370_2 T370_3 T420_0 T420_1 T420_2 T420_3
-+ WR0 WR1 WR2 WR3 VAUX VSS detector_bank
++ WR0 WR1 WR2 WR3 VAUX VSS MAIN_EN detector_bank
 xdivider VHOST TAP250 TAP310 TAP370 TAP420 DIV_EN VAUX VSS cal_divider
 xreference VPD VAUX MAIN_EN VBN_AUX VBN_MAIN VSS iref_tune
 xrails VAUX BRIGHT ABOVE_VL ABOVE_VH ABOVE_MIN VSS vlvh_detector
@@ -16,7 +16,7 @@ xcontrol VAUX VOUT VMAX WR0 WR1 WR2 WR3 ABOVE_VL ABOVE_VH ABOVE_MIN CAL STOP MAI
 
 * auxiliary converter, clocked from VPD alone
 xaux_clock VPD VBN_AUX STOP PH1A PH2A VSS osc_aux
-xaux_pump VPD PH1A PH2A VAUX VSS aux_pump
+xaux_pump VPD PH1A PH2A VAUX VSS STOP aux_pump
 
 * main converter
 xmain_clock VAUX VBN_MAIN WR0 WR1 WR2 WR3 MAIN_EN PH1M PH2M VSS osc_main

@@ -9,6 +9,7 @@ C {iopin.sym} -600 -680 0 0 {name=p2 lab=PH1}
 C {iopin.sym} -600 -660 0 0 {name=p3 lab=PH2}
 C {iopin.sym} -600 -640 0 0 {name=p4 lab=VAUX}
 C {iopin.sym} -600 -620 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -600 -600 0 0 {name=p6 lab=STOP}
 T {Cross-coupled aux pump. The clock drivers and the switches tie each body to its gate, so a device sees forward body bias only while it conducts.} -600 -820 0 0 0.3 0.3 {}
 T {clock driver CKA, from PH1 on VPD} -560 -490 0 0 0.2 0.2 {}
 C {lab_pin.sym} -500 -300 0 0 {name=l1 sig_type=std_logic lab=PH1}
@@ -537,10 +538,19 @@ N 2720 1030 2720 1120 {lab=N4}
 N 2720 1120 3020 1120 {lab=N4}
 N 3020 1030 3020 1120 {lab=N4}
 C {lab_pin.sym} 3020 1120 0 1 {name=l139 sig_type=std_logic lab=N4}
-N 2720 770 2720 680 {lab=VAUX}
-N 2720 680 3020 680 {lab=VAUX}
-N 3020 770 3020 680 {lab=VAUX}
-C {lab_pin.sym} 3020 680 0 1 {name=l140 sig_type=std_logic lab=VAUX}
+N 2720 770 2720 680 {lab=OUT}
+N 2720 680 3020 680 {lab=OUT}
+N 3020 770 3020 680 {lab=OUT}
+N 3020 680 3520 680 {lab=OUT}
+C {lab_pin.sym} 3260 680 0 1 {name=l140o sig_type=std_logic lab=OUT}
+T {output switch} 3440 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 710 0 0 {name=MOUT L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {off while STOP is high, so the idle pump cannot pull VAUX back; W=10 drops under 1 mV at 200 nA} 3560 640 0 0 0.2 0.2 {}
+N 3520 710 3580 710 {lab=VAUX}
+N 3580 710 3580 740 {lab=VAUX}
+N 3520 740 3580 740 {lab=VAUX}
+C {lab_pin.sym} 3580 740 0 1 {name=l140 sig_type=std_logic lab=VAUX}
+C {lab_pin.sym} 3480 710 0 0 {name=l140s sig_type=std_logic lab=STOP}
 N 2960 1080 2960 1160 {lab=FA5}
 N 2960 1160 3180 1160 {lab=FA5}
 N 3180 1160 3180 1190 {lab=FA5}

@@ -77,10 +77,10 @@ C {lab_pin.sym} 2520 220 0 1 {name=l43 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 2480 250 0 0 {name=l44 sig_type=std_logic lab=WR2_B}
 C {lab_pin.sym} 2520 280 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 250 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CT0 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CT0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l47 sig_type=std_logic lab=VT}
 C {lab_pin.sym} 0 530 0 0 {name=l48 sig_type=std_logic lab=T0}
-T {added below WR2's trigger} 60 440 0 0 0.2 0.2 {}
+T {added below WR2's trigger; 2 fF, because VBN rises steeply with VPD and WR2 and WR3 at the fast corner need almost the WR4 clock} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 500 0 0 {name=MPW1 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 520 530 0 1 {name=l49 sig_type=std_logic lab=WR1_B}
 C {lab_pin.sym} 480 500 0 0 {name=l50 sig_type=std_logic lab=WR1}
@@ -96,10 +96,10 @@ C {lab_pin.sym} 1520 470 0 1 {name=l57 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 1480 500 0 0 {name=l58 sig_type=std_logic lab=WR1_B}
 C {lab_pin.sym} 1520 530 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 500 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CT1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 500 0 0 {name=CT1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 470 0 0 {name=l61 sig_type=std_logic lab=VT}
 C {lab_pin.sym} 2000 530 0 0 {name=l62 sig_type=std_logic lab=T1}
-T {added below WR1's trigger} 2060 440 0 0 0.2 0.2 {}
+T {added below WR1's trigger, 2 fF} 2060 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2500 500 0 0 {name=MPW2 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2520 530 0 1 {name=l63 sig_type=std_logic lab=WR0_B}
 C {lab_pin.sym} 2480 500 0 0 {name=l64 sig_type=std_logic lab=WR0}
