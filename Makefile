@@ -44,15 +44,18 @@ crossing: crossing-blocks crossing-harvester
 crossing-blocks: $(CROSSING_BLOCKS)
 crossing-harvester: $(CROSSING_HARVESTER)
 
-# a run that misses a row still leaves its log, which the README records
+# a run that misses a row still leaves its log, which the README records; each run has its
+# own folder, so that make -j can run one bench at several corners
 build/crossing/efficiency_range.%.log: netlists
 	@mkdir -p $(dir $@)
-	-signoff sim crossing/hiplux.toml efficiency --corner $* --at vmpp=0.2,0.5 > $@ 2>&1
+	-signoff sim crossing/hiplux.toml efficiency --corner $* --at vmpp=0.2,0.5 \
+	  --out build/crossing/efficiency_range.$* > $@ 2>&1
 	@tail -n 12 $@
 
 build/crossing/%.log: netlists
 	@mkdir -p $(dir $@)
-	-signoff sim crossing/hiplux.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 > $@ 2>&1
+	-signoff sim crossing/hiplux.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	  --out build/crossing/$* > $@ 2>&1
 	@tail -n 12 $@
 
 clean:

@@ -231,13 +231,13 @@ C {sky130_stdcells/inv_1.sym} 1250 1750 0 0 {name=xc0i VGND=VSS VNB=VSS VPB=VAUX
 C {lab_pin.sym} 1210 1750 0 0 {name=l203 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} 1290 1750 0 1 {name=l204 sig_type=std_logic lab=C0}
 T {C0: 50 pF more in WR2, WR4 and WR5} 1060 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MPA L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1750 0 0 {name=MPA L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1780 0 1 {name=l145 sig_type=std_logic lab=VMAX}
 C {lab_pin.sym} 1480 1750 0 0 {name=l146 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 1520 1720 0 1 {name=l147 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1520 1750 0 1 {name=l148 sig_type=std_logic lab=VMAX}
 T {VMAX = higher of VAUX and VOUT; short and wide, because with the two rails within a threshold VMAX lives on these devices' subthreshold current while the main pump's drivers draw from it} 1560 1690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1750 0 0 {name=MPO L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1750 0 0 {name=MPO L=0.15 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1780 0 1 {name=l149 sig_type=std_logic lab=VMAX}
 C {lab_pin.sym} 1980 1750 0 0 {name=l150 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 2020 1720 0 1 {name=l151 sig_type=std_logic lab=VOUT}

@@ -10,91 +10,91 @@ C {iopin.sym} -400 -160 0 0 {name=p3 lab=ABOVE_VL}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=ABOVE_VH}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=ABOVE_MIN}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
-T {Reference-less rail detectors. Each level compares an hvt pull-up and an lvt pull-down gated from an eight-stage VAUX divider, whose MIM capacitors carry the fast steps.} -400 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDIV1 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Reference-less rail detectors. Each level compares an hvt pull-up and an lvt pull-down gated from an eight-stage VAUX divider.} -400 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDIV1 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=TAP7}
-T {divider, eight lvt diodes, body on own source (deep n-well); W=2 sets the DC taps with about 1 nA at ff_hot} -40 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=MDIV2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider, eight lvt diodes, body on own source (deep n-well), about 0.3 nA at 1.3 V} -40 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=MDIV2 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=TAP6}
-T {divider stage, W=2 for the DC level} 220 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MDIV3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 220 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MDIV3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l9 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 540 30 0 1 {name=l11 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=TAP5}
-T {divider stage, W=2 for the DC level} 480 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MDIV4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 480 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 0 0 0 {name=MDIV4 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=TAP4}
-T {divider stage, W=2 for the DC level} 740 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MDIV5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 740 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=MDIV5 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l17 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 1060 30 0 1 {name=l19 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=TAP3}
-T {divider stage, W=2 for the DC level} 1000 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MDIV6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 1000 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=MDIV6 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l21 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=TAP2}
-T {divider stage, W=2 for the DC level} 1260 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MDIV7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 1260 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=MDIV7 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l25 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=TAP1}
-T {divider stage, W=2 for the DC level} 1520 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 0 0 0 {name=MDIV8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 1520 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 0 0 0 {name=MDIV8 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 1 {name=l29 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1840 30 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {divider stage, W=2 for the DC level} 1780 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 240 0 0 {name=MUP_MIN L=1 W=1.05 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {divider stage, W=8 for a 5 us tap settling} 1780 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 240 0 0 {name=MUP_MIN L=1 W=1.05 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} -20 240 0 0 {name=l34 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 20 210 0 1 {name=l35 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 240 0 1 {name=l36 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, VSG 5/8 VAUX, m=2; L=1 keeps the brown-out fall within 5.6 ms at ss_cold; W=1.05 because W=1 warns at ss and W=0.99 at ff} -40 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 240 0 0 {name=MHYS_MIN L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt pull-up, VSG 5/8 VAUX, m=4 for about 80 pA at 1.0 V; W=1.05 because W=1 warns at ss and W=0.99 at ff} -40 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 240 0 0 {name=MHYS_MIN L=1.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 270 0 1 {name=l37 sig_type=std_logic lab=HYST_MIN}
 C {lab_pin.sym} 240 240 0 0 {name=l38 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 280 210 0 1 {name=l39 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 280 240 0 1 {name=l40 sig_type=std_logic lab=VAUX}
-T {hysteresis leg, L=3 for about a fifth of the pull-up} 220 290 0 0 0.15 0.15 {}
+T {hysteresis leg, L=1.5 for about a fifth of the pull-up} 220 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 240 0 0 {name=MHSW_MIN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 270 0 1 {name=l41 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} 500 240 0 0 {name=l42 sig_type=std_logic lab=SENSE_MIN_B}
 C {lab_pin.sym} 540 210 0 1 {name=l43 sig_type=std_logic lab=HYST_MIN}
 C {lab_pin.sym} 540 240 0 1 {name=l44 sig_type=std_logic lab=VAUX}
 T {hysteresis switch, on while the output is high} 480 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 240 0 0 {name=MDN_MIN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 240 0 0 {name=MDN_MIN L=1 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 210 0 1 {name=l45 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} 760 240 0 0 {name=l46 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 800 270 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 240 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {lvt pull-down, VGS VAUX/8, m=1 (half the pull-up) sets MIN near 0.95 V, under the lowest VL (1.08 V at ff_hot) and its undershoot} 740 290 0 0 0.15 0.15 {}
+T {lvt pull-down, VGS VAUX/8, m=2 (half the pull-up) sets MIN near 0.95 V, under the lowest VL (1.09 V at ff_hot) and its undershoot} 740 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 240 0 0 {name=MS2SP_MIN L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 270 0 1 {name=l49 sig_type=std_logic lab=STARVE_P_MIN}
 C {lab_pin.sym} 1020 240 0 0 {name=l50 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1060 210 0 1 {name=l51 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1060 240 0 1 {name=l52 sig_type=std_logic lab=VAUX}
 T {starving pfet, gate at VAUX/4 so it still conducts at 0.8 V} 1000 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 240 0 0 {name=MS2P_MIN L=0.28 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 240 0 0 {name=MS2P_MIN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l53 sig_type=std_logic lab=SENSE_MIN_B}
 C {lab_pin.sym} 1280 240 0 0 {name=l54 sig_type=std_logic lab=SENSE_MIN}
 C {lab_pin.sym} 1320 210 0 1 {name=l55 sig_type=std_logic lab=STARVE_P_MIN}
 C {lab_pin.sym} 1320 240 0 1 {name=l56 sig_type=std_logic lab=VAUX}
-T {second stage; L=0.28 so that it leaks little at ff_hot with the sense node a few mV under VAUX, yet switches on a smaller fall of the sense node than hvt does at ss_cold (L=0.15 leaked 1 nA, L=0.18 to 0.25 warn at ss)} 1260 290 0 0 0.15 0.15 {}
+T {second stage, minimum L keeps the sense node light} 1260 290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 240 0 0 {name=MS2N_MIN L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 210 0 1 {name=l57 sig_type=std_logic lab=SENSE_MIN_B}
 C {lab_pin.sym} 1540 240 0 0 {name=l58 sig_type=std_logic lab=SENSE_MIN}
@@ -107,13 +107,13 @@ C {lab_pin.sym} 1800 240 0 0 {name=l62 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 270 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 240 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V; L=1.1 because L=1 warns at ff} 1780 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MUP_VL_DIM L=2.2 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 480 0 0 {name=MUP_VL_DIM L=1 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l65 sig_type=std_logic lab=SENSE_VL_DIM}
 C {lab_pin.sym} -20 480 0 0 {name=l66 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 20 450 0 1 {name=l67 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 480 0 1 {name=l68 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, VSG 5/8 VAUX, one unit; L=2.2 roughly halves the draw at ff_hot, and L=2 warns at ss} -40 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 480 0 0 {name=MHYS_VL_DIM L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt pull-up, VSG 5/8 VAUX, one unit} -40 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 480 0 0 {name=MHYS_VL_DIM L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 510 0 1 {name=l69 sig_type=std_logic lab=HYST_VL_DIM}
 C {lab_pin.sym} 240 480 0 0 {name=l70 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 280 450 0 1 {name=l71 sig_type=std_logic lab=VAUX}
@@ -125,24 +125,24 @@ C {lab_pin.sym} 500 480 0 0 {name=l74 sig_type=std_logic lab=SENSE_VL_DIM_B}
 C {lab_pin.sym} 540 450 0 1 {name=l75 sig_type=std_logic lab=HYST_VL_DIM}
 C {lab_pin.sym} 540 480 0 1 {name=l76 sig_type=std_logic lab=VAUX}
 T {hysteresis switch, minimum size} 480 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 480 0 0 {name=MDN_VL_DIM L=2.2 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 480 0 0 {name=MDN_VL_DIM L=1 W=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 450 0 1 {name=l77 sig_type=std_logic lab=SENSE_VL_DIM}
 C {lab_pin.sym} 760 480 0 0 {name=l78 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 800 510 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 480 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {lvt pull-down, m=3 moves the trip up to 1.1 V; L=2.2 as the pull-up, and L=1.8 warns at ff} 740 530 0 0 0.15 0.15 {}
+T {lvt pull-down, m=5 moves the trip up to 1.1 V} 740 530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MS2SP_VL_DIM L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 510 0 1 {name=l81 sig_type=std_logic lab=STARVE_P_VL_DIM}
 C {lab_pin.sym} 1020 480 0 0 {name=l82 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1060 450 0 1 {name=l83 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1060 480 0 1 {name=l84 sig_type=std_logic lab=VAUX}
 T {starving pfet, gate at VAUX/4 so it still conducts at 0.8 V} 1000 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=MS2P_VL_DIM L=0.28 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=MS2P_VL_DIM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 510 0 1 {name=l85 sig_type=std_logic lab=SENSE_VL_DIM_B}
 C {lab_pin.sym} 1280 480 0 0 {name=l86 sig_type=std_logic lab=SENSE_VL_DIM}
 C {lab_pin.sym} 1320 450 0 1 {name=l87 sig_type=std_logic lab=STARVE_P_VL_DIM}
 C {lab_pin.sym} 1320 480 0 1 {name=l88 sig_type=std_logic lab=VAUX}
-T {second stage; L=0.28 so that it leaks little at ff_hot with the sense node a few mV under VAUX, yet switches on a smaller fall of the sense node than hvt does at ss_cold (L=0.15 leaked 1 nA, L=0.18 to 0.25 warn at ss)} 1260 530 0 0 0.15 0.15 {}
+T {second stage, minimum L keeps the sense node light} 1260 530 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 480 0 0 {name=MS2N_VL_DIM L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 450 0 1 {name=l89 sig_type=std_logic lab=SENSE_VL_DIM_B}
 C {lab_pin.sym} 1540 480 0 0 {name=l90 sig_type=std_logic lab=SENSE_VL_DIM}
@@ -155,13 +155,13 @@ C {lab_pin.sym} 1800 480 0 0 {name=l94 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 510 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 480 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 720 0 0 {name=MUP_VH_DIM L=2.2 W=1.05 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 720 0 0 {name=MUP_VH_DIM L=1 W=1.05 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=SENSE_VH_DIM}
 C {lab_pin.sym} -20 720 0 0 {name=l98 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 20 690 0 1 {name=l99 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 720 0 1 {name=l100 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, VSG VAUX/2, m=2, L=2.2} -40 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 720 0 0 {name=MHYS_VH_DIM L=4 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt pull-up, VSG VAUX/2, m=3} -40 770 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 720 0 0 {name=MHYS_VH_DIM L=2 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 750 0 1 {name=l101 sig_type=std_logic lab=HYST_VH_DIM}
 C {lab_pin.sym} 240 720 0 0 {name=l102 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 280 690 0 1 {name=l103 sig_type=std_logic lab=VAUX}
@@ -173,24 +173,24 @@ C {lab_pin.sym} 500 720 0 0 {name=l106 sig_type=std_logic lab=SENSE_VH_DIM_B}
 C {lab_pin.sym} 540 690 0 1 {name=l107 sig_type=std_logic lab=HYST_VH_DIM}
 C {lab_pin.sym} 540 720 0 1 {name=l108 sig_type=std_logic lab=VAUX}
 T {hysteresis switch, minimum size} 480 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 720 0 0 {name=MDN_VH_DIM L=2.2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 720 0 0 {name=MDN_VH_DIM L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 690 0 1 {name=l109 sig_type=std_logic lab=SENSE_VH_DIM}
 C {lab_pin.sym} 760 720 0 0 {name=l110 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 800 750 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 720 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {lvt pull-down, m=1 puts the trip at 1.3 V} 740 770 0 0 0.15 0.15 {}
+T {lvt pull-down, m=3 puts the trip at 1.3 V} 740 770 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 720 0 0 {name=MS2SP_VH_DIM L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 1 {name=l113 sig_type=std_logic lab=STARVE_P_VH_DIM}
 C {lab_pin.sym} 1020 720 0 0 {name=l114 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1060 690 0 1 {name=l115 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1060 720 0 1 {name=l116 sig_type=std_logic lab=VAUX}
 T {starving pfet, gate at VAUX/4 so it still conducts at 0.8 V} 1000 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 720 0 0 {name=MS2P_VH_DIM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 720 0 0 {name=MS2P_VH_DIM L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 750 0 1 {name=l117 sig_type=std_logic lab=SENSE_VH_DIM_B}
 C {lab_pin.sym} 1280 720 0 0 {name=l118 sig_type=std_logic lab=SENSE_VH_DIM}
 C {lab_pin.sym} 1320 690 0 1 {name=l119 sig_type=std_logic lab=STARVE_P_VH_DIM}
 C {lab_pin.sym} 1320 720 0 1 {name=l120 sig_type=std_logic lab=VAUX}
-T {second stage, minimum L keeps the sense node light; hvt, because a pfet_01v8 leaked 1 to 2 nA at ff_hot with the sense node a few mV under VAUX} 1260 770 0 0 0.15 0.15 {}
+T {second stage, minimum L keeps the sense node light} 1260 770 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 720 0 0 {name=MS2N_VH_DIM L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 690 0 1 {name=l121 sig_type=std_logic lab=SENSE_VH_DIM_B}
 C {lab_pin.sym} 1540 720 0 0 {name=l122 sig_type=std_logic lab=SENSE_VH_DIM}
@@ -203,13 +203,13 @@ C {lab_pin.sym} 1800 720 0 0 {name=l126 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 750 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 720 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 960 0 0 {name=MUP_VL_BRIGHT L=2.2 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 960 0 0 {name=MUP_VL_BRIGHT L=1 W=1.05 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l129 sig_type=std_logic lab=SENSE_VL_BRIGHT}
 C {lab_pin.sym} -20 960 0 0 {name=l130 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 20 930 0 1 {name=l131 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 960 0 1 {name=l132 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, VSG VAUX/2, one unit, L=2.2} -40 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 960 0 0 {name=MHYS_VL_BRIGHT L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt pull-up, VSG VAUX/2, one unit} -40 1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 960 0 0 {name=MHYS_VL_BRIGHT L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 990 0 1 {name=l133 sig_type=std_logic lab=HYST_VL_BRIGHT}
 C {lab_pin.sym} 240 960 0 0 {name=l134 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 280 930 0 1 {name=l135 sig_type=std_logic lab=VAUX}
@@ -221,24 +221,24 @@ C {lab_pin.sym} 500 960 0 0 {name=l138 sig_type=std_logic lab=SENSE_VL_BRIGHT_B}
 C {lab_pin.sym} 540 930 0 1 {name=l139 sig_type=std_logic lab=HYST_VL_BRIGHT}
 C {lab_pin.sym} 540 960 0 1 {name=l140 sig_type=std_logic lab=VAUX}
 T {hysteresis switch, minimum size} 480 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 960 0 0 {name=MDN_VL_BRIGHT L=2.2 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 960 0 0 {name=MDN_VL_BRIGHT L=1 W=1 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 930 0 1 {name=l141 sig_type=std_logic lab=SENSE_VL_BRIGHT}
 C {lab_pin.sym} 760 960 0 0 {name=l142 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 800 990 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 960 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {lvt pull-down, m=2 for 1.4 V} 740 1010 0 0 0.15 0.15 {}
+T {lvt pull-down, m=3 for 1.4 V} 740 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 960 0 0 {name=MS2SP_VL_BRIGHT L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 990 0 1 {name=l145 sig_type=std_logic lab=STARVE_P_VL_BRIGHT}
 C {lab_pin.sym} 1020 960 0 0 {name=l146 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1060 930 0 1 {name=l147 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1060 960 0 1 {name=l148 sig_type=std_logic lab=VAUX}
 T {starving pfet, gate at VAUX/4 so it still conducts at 0.8 V} 1000 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 960 0 0 {name=MS2P_VL_BRIGHT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 960 0 0 {name=MS2P_VL_BRIGHT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 990 0 1 {name=l149 sig_type=std_logic lab=SENSE_VL_BRIGHT_B}
 C {lab_pin.sym} 1280 960 0 0 {name=l150 sig_type=std_logic lab=SENSE_VL_BRIGHT}
 C {lab_pin.sym} 1320 930 0 1 {name=l151 sig_type=std_logic lab=STARVE_P_VL_BRIGHT}
 C {lab_pin.sym} 1320 960 0 1 {name=l152 sig_type=std_logic lab=VAUX}
-T {second stage, minimum L keeps the sense node light; hvt, because a pfet_01v8 leaked 1 to 2 nA at ff_hot with the sense node a few mV under VAUX} 1260 1010 0 0 0.15 0.15 {}
+T {second stage, minimum L keeps the sense node light} 1260 1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 960 0 0 {name=MS2N_VL_BRIGHT L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 930 0 1 {name=l153 sig_type=std_logic lab=SENSE_VL_BRIGHT_B}
 C {lab_pin.sym} 1540 960 0 0 {name=l154 sig_type=std_logic lab=SENSE_VL_BRIGHT}
@@ -251,13 +251,13 @@ C {lab_pin.sym} 1800 960 0 0 {name=l158 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1840 990 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 960 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {lvt starving nfet, gate at VAUX/4, under 2 nA at 1.3 V} 1780 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=MUP_VH_BRIGHT L=3.6 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=MUP_VH_BRIGHT L=1.8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1230 0 1 {name=l161 sig_type=std_logic lab=SENSE_VH_BRIGHT}
 C {lab_pin.sym} -20 1200 0 0 {name=l162 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 20 1170 0 1 {name=l163 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 20 1200 0 1 {name=l164 sig_type=std_logic lab=VAUX}
-T {hvt pull-up, L=3.6 for about half the L=2.2 unit} -40 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 1200 0 0 {name=MHYS_VH_BRIGHT L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt pull-up, L=1.8 about halves the unit current; L=2 sits in bins that warn} -40 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 1200 0 0 {name=MHYS_VH_BRIGHT L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 1230 0 1 {name=l165 sig_type=std_logic lab=HYST_VH_BRIGHT}
 C {lab_pin.sym} 240 1200 0 0 {name=l166 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 280 1170 0 1 {name=l167 sig_type=std_logic lab=VAUX}
@@ -269,24 +269,24 @@ C {lab_pin.sym} 500 1200 0 0 {name=l170 sig_type=std_logic lab=SENSE_VH_BRIGHT_B
 C {lab_pin.sym} 540 1170 0 1 {name=l171 sig_type=std_logic lab=HYST_VH_BRIGHT}
 C {lab_pin.sym} 540 1200 0 1 {name=l172 sig_type=std_logic lab=VAUX}
 T {hysteresis switch, minimum size} 480 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1200 0 0 {name=MDN_VH_BRIGHT L=2.2 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1200 0 0 {name=MDN_VH_BRIGHT L=1 W=1 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 1 {name=l173 sig_type=std_logic lab=SENSE_VH_BRIGHT}
 C {lab_pin.sym} 760 1200 0 0 {name=l174 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 800 1230 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 1200 0 1 {name=l176 sig_type=std_logic lab=VSS}
-T {lvt pull-down, m=4 for 1.6 V} 740 1250 0 0 0.15 0.15 {}
+T {lvt pull-down, m=5 for 1.6 V} 740 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MS2SP_VH_BRIGHT L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1230 0 1 {name=l177 sig_type=std_logic lab=STARVE_P_VH_BRIGHT}
 C {lab_pin.sym} 1020 1200 0 0 {name=l178 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1060 1170 0 1 {name=l179 sig_type=std_logic lab=VAUX}
 C {lab_pin.sym} 1060 1200 0 1 {name=l180 sig_type=std_logic lab=VAUX}
 T {starving pfet, gate at VAUX/4 so it still conducts at 0.8 V} 1000 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 1200 0 0 {name=MS2P_VH_BRIGHT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MS2P_VH_BRIGHT L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 1 {name=l181 sig_type=std_logic lab=SENSE_VH_BRIGHT_B}
 C {lab_pin.sym} 1280 1200 0 0 {name=l182 sig_type=std_logic lab=SENSE_VH_BRIGHT}
 C {lab_pin.sym} 1320 1170 0 1 {name=l183 sig_type=std_logic lab=STARVE_P_VH_BRIGHT}
 C {lab_pin.sym} 1320 1200 0 1 {name=l184 sig_type=std_logic lab=VAUX}
-T {second stage, minimum L keeps the sense node light; hvt, because a pfet_01v8 leaked 1 to 2 nA at ff_hot with the sense node a few mV under VAUX} 1260 1250 0 0 0.15 0.15 {}
+T {second stage, minimum L keeps the sense node light} 1260 1250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1200 0 0 {name=MS2N_VH_BRIGHT L=0.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 1 {name=l185 sig_type=std_logic lab=SENSE_VH_BRIGHT_B}
 C {lab_pin.sym} 1540 1200 0 0 {name=l186 sig_type=std_logic lab=SENSE_VH_BRIGHT}
@@ -395,59 +395,3 @@ C {lab_pin.sym} 1800 1680 0 0 {name=l254 sig_type=std_logic lab=SENSE_MIN_B}
 C {lab_pin.sym} 1840 1710 0 1 {name=l255 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 1680 0 1 {name=l256 sig_type=std_logic lab=VSS}
 T {output inverter, drives one inv_1 input} 1780 1730 0 0 0.15 0.15 {}
-N 20 -30 120 -30 {lab=VAUX}
-N 20 30 120 30 {lab=TAP7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 0 0 0 {name=CDIV1 model=cap_mim_m3_1 W=31.2 L=31.2 MF=1 spiceprefix=X}
-C {capa.sym} 180 60 0 0 {name=CBDIV1 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 120 30 180 30 {lab=TAP7}
-C {lab_pin.sym} 180 90 0 1 {name=lcb1 sig_type=std_logic lab=VSS}
-N 280 -30 380 -30 {lab=TAP7}
-N 280 30 380 30 {lab=TAP6}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 0 0 0 {name=CDIV2 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
-C {capa.sym} 440 60 0 0 {name=CBDIV2 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 380 30 440 30 {lab=TAP6}
-C {lab_pin.sym} 440 90 0 1 {name=lcb2 sig_type=std_logic lab=VSS}
-N 540 -30 640 -30 {lab=TAP6}
-N 540 30 640 30 {lab=TAP5}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 0 0 0 {name=CDIV3 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
-C {capa.sym} 700 60 0 0 {name=CBDIV3 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 640 30 700 30 {lab=TAP5}
-C {lab_pin.sym} 700 90 0 1 {name=lcb3 sig_type=std_logic lab=VSS}
-N 800 -30 900 -30 {lab=TAP5}
-N 800 30 900 30 {lab=TAP4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CDIV4 model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
-C {capa.sym} 960 60 0 0 {name=CBDIV4 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 900 30 960 30 {lab=TAP4}
-C {lab_pin.sym} 960 90 0 1 {name=lcb4 sig_type=std_logic lab=VSS}
-N 1060 -30 1160 -30 {lab=TAP4}
-N 1060 30 1160 30 {lab=TAP3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 0 0 0 {name=CDIV5 model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
-C {capa.sym} 1220 60 0 0 {name=CBDIV5 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 1160 30 1220 30 {lab=TAP3}
-C {lab_pin.sym} 1220 90 0 1 {name=lcb5 sig_type=std_logic lab=VSS}
-N 1320 -30 1420 -30 {lab=TAP3}
-N 1320 30 1420 30 {lab=TAP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 0 0 0 {name=CDIV6 model=cap_mim_m3_1 W=25.7 L=25.7 MF=1 spiceprefix=X}
-C {capa.sym} 1480 60 0 0 {name=CBDIV6 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 1420 30 1480 30 {lab=TAP2}
-C {lab_pin.sym} 1480 90 0 1 {name=lcb6 sig_type=std_logic lab=VSS}
-N 1580 -30 1680 -30 {lab=TAP2}
-N 1580 30 1680 30 {lab=TAP1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CDIV7 model=cap_mim_m3_1 W=25.3 L=25.3 MF=1 spiceprefix=X}
-C {capa.sym} 1740 60 0 0 {name=CBDIV7 m=1 value=25f footprint=1206 device="ceramic capacitor"}
-N 1680 30 1740 30 {lab=TAP1}
-C {lab_pin.sym} 1740 90 0 1 {name=lcb7 sig_type=std_logic lab=VSS}
-N 1840 -30 1940 -30 {lab=TAP1}
-N 1840 30 1940 30 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 0 0 0 {name=CDIV8 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-T {MIM across each diode, so the taps follow a step of VAUX at once and the diodes only hold the DC ratio. 25 fF of bottom plate is estimated on each lower tap; the capacitors grow by 25 fF times the taps below them, from 1.25 pF at TAP1 to 1.95 pF at VAUX, so the taps keep the DC ratio on a step} 0 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 0 0 0 {name=CB4 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2240 -30 0 1 {name=lcbt0 sig_type=std_logic lab=TAP4}
-C {lab_pin.sym} 2240 30 0 1 {name=lcbb0 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CB3 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=lcbt1 sig_type=std_logic lab=TAP3}
-C {lab_pin.sym} 2400 30 0 1 {name=lcbb1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 0 0 0 {name=CB2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2560 -30 0 1 {name=lcbt2 sig_type=std_logic lab=TAP2}
-C {lab_pin.sym} 2560 30 0 1 {name=lcbb2 sig_type=std_logic lab=VSS}
-T {tap loads to VSS that balance the pfet gates hanging on VAUX, so that TAP2 to TAP4 keep their ratio on a step} 2200 110 0 0 0.15 0.15 {}

@@ -23,48 +23,20 @@ current reference biased by VPD sets its clock.
 
 In normal operation the aux pump holds VAUX between VL and VH (1.1/1.3 V in dim light,
 1.4/1.6 V in bright light). The main pump runs from the first VH crossing on, and stops only
-if VAUX falls under the brown-out level of vlvh_detector (0.94 V at tt). The region decode sets the gain, the
-capacitance per stage and the main oscillator's timing capacitor, and VBN_MAIN tunes the
-clock inside a region.
+if VAUX falls under the brown-out level of vlvh_detector (0.94 V at tt). The region decode
+sets the gain, the capacitance per stage and the main oscillator's timing capacitor, and
+VBN_MAIN tunes the clock inside a region.
+
+The reference is one nfet_01v8_lvt diode fed from VPD, so both clocks rise steeply with VPD.
+Its current at a fixed VPD still moves about 40-fold from ss_cold to ff_hot, so osc_aux also
+stops in bursts while VPD is under a trip near the photodiode's maximum-power point (about
+0.26 V), set by the nfet_01v8 to nfet_01v8_lvt threshold difference in the VPD domain. The
+detector bank holds its outputs low until the main enable (its READY input), and the aux
+pump's output switch is off while STOP is high.
 
 ## Results
 
-Every figure below is from the schematic. They come from `signoff run signoff/hiplux.toml` in
-a fresh clone of commit ce48e5a, run as `.ci/run` with an empty HOME. The commits after it
-change the pending list, comments, documents and the reason of the own row brownout_margin,
-which that run refused for want of one; so the two vlvh_levels rows of the table are from
-`signoff sim signoff/hiplux.toml vlvh_levels --corner ...` on the same netlists. The aux-rail
-run at ff_hot reached its 90-minute limit there; the 1.67 V is from a second `.ci/run` in a
-fresh clone with the same netlists and benches, where it ended after 89 minutes, and the
-limit is now 120 minutes. A full run leaves every figure in
-build/signoff/hiplux/spec/table.md.
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Efficiency at 1 uW over one aux cycle (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 60.8% | 25.4% | 40.1% |
-| VPD mean and maximum-power point (efficiency) | | 0.385 V, 0.395 V | 0.524 V, 0.465 V | 0.315 V, 0.290 V |
-| VPD ripple at 1 uW (efficiency.vpd_ripple_mv) | 40 mV, from the plan | 60 mV | 31 mV | 44 mV |
-| Lowest VAUX and main-enable duty (efficiency) | | 1.405 V, 100% | 1.42 V, 100% | 1.06 V, 100% |
-| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 6.39 ms | time-step failure at VPD, see pending | no result within 60 minutes, see pending |
-| First aux clock edge (coldstart.t_clk_ms) | | 0.54 ms | | |
-| Trigger error after trim, 16 samples (trim.errNNN_mv) | within 10 mV | within 6.05 mV over all 48 samples and four triggers (worst -6.05 mV, LD420 at ss_cold) | | |
-| Always-on draw (alwayson.p_nw) | at most 10 nW at tt | 4.40 nW | | |
-| Peak VAUX draw while VPD sweeps the triggers (alwayson.peak_na) | printed | 26 nA | | |
-| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.70 V | 1.72 V | 1.67 V (see above) |
-| Main-enable clears in dim aux cycles (latch.dim_clears) | 0 | 0 | 0 | 0 |
-| Main-enable clears in a brown-out to 0.8 V (latch.brownout_clears) | at least 1 | 1 | 1 | 1 |
-| Brown-out level under the dim VL (vlvh_levels.min_margin_v) | at least 0.1 V | 0.164 V | 0.146 V | 0.210 V |
-| Brown-out, dim VL and dim VH levels (vlvh_levels) | | 0.94, 1.10, 1.33 V | 0.97, 1.12, 1.36 V | 0.87, 1.08, 1.27 V |
-| Main-enable clears and LD370 changes on a slow light ramp (ramp) | 0 and at most 1 (printed, tt) | 0 and 0 | | |
-
-The model, the calibration logic and its flow are not built yet, so their rows have no
-figure. The search picked code 8 for every detector at tt, codes 11 to 13 at ss_cold and
-codes 4, 3, 2 and 1 (LD250 to LD420) at ff_hot.
-
-Every figure above comes from the schematic (the xschem leaves netlisted with their junction
-areas and estimated wire loads), never from an extracted layout, because nothing is drawn yet.
-Rows not yet met, and every part of the specification not built yet, are listed with their
-figure or reason in `signoff/pending`, which CI prints.
+@@RESULTS@@
 
 ## Running it
 
@@ -84,26 +56,42 @@ missing, builds every netlist from source and runs `make check`.
 ## Benches
 
 The sign-off runs every bench at tt, ss_cold and ff_hot (the trim bench over 16 mismatch
-samples each). The minutes are the wall time of one run, one core each, in the sign-off run
-that made the figures above; for its last 70 minutes a second sign-off run shared the eight
-cores, so the long runs are longer than on a quiet machine.
+samples each, the cold start at three points of light). Every deck and command bench runs at
+one gmin, 1e-15 S, from the sign-off configuration, and reads its crossings at absolute levels
+(logic at 0.7 V, a rail at its detector's level). The minutes are CPU minutes of one run
+(one ngspice thread) in the sign-off run named under Results.
 
-| Bench | Kind | What it runs | Runs | Minutes each |
-|---|---|---|---|---|
-| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V until the second aux restart at least 1 ms after the main enable (at most 25 ms) | 3 | 19 to 29 |
-| coldstart | command | photodiode sized by open-circuit voltage, harvester from 0 V until ABOVE_VH (at most 31 ms) | 9 | under 1 to 60 (the limit of one ngspice run) |
-| auxmax | command | harvester at 10 uW from 0 V until 2 ms after the first VH crossing (at most 25 ms), highest VAUX | 3 | 10 to 89 |
-| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 0.6 to 2.8 |
-| alwayson | deck | detectors, reference and rail detectors at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 1 | 0.3 |
-| latch | deck | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.2 |
-| vlvh_levels | deck | DC sweep of vlvh_detector: the rising level of each output, dim then bright, and the brown-out level's distance under the dim VL | 3 | under 0.1 |
-| ramp | command | harvester at 1 uW, then light falling so that VPD crosses LD370 | 1 | 35 |
+@@BENCHES@@
 
-That sign-off run took 113 minutes on eight cores, and the whole CI run about two hours,
-far over the 60 minutes aimed at. The whole-harvester runs are long: the cold start at
-ff_hot reaches the 60-minute limit of one ngspice run (it stands on the pending list), and
-the aux-rail run at 10 uW at ff_hot takes about 89 minutes. benches/vlvh.sp is a
-block bench of the rail detectors alone, run by hand.
+benches/vlvh.sp is a block bench of the rail detectors alone, run by hand; its 0.5 mV/us
+sweep outruns the detectors, so it reads their delay rather than their levels.
+
+## Crossing runs
+
+The specification's ranges are crossed outside CI by `make crossing` (`make -j4`), which runs
+crossing/hiplux.toml: the CI corners plus ss_cold with low passives (ss_cold_rc_low), ff_hot
+with high passives (ff_hot_rc_high), and ff_hot with the aux rail at 1.1 V (ff_hot_low_aux).
+`crossing-blocks` runs each block's shortest bench there, and `crossing-harvester` runs the
+harvester at 1 uW with the photodiode's maximum-power point at 0.2 V and at 0.5 V at each CI
+corner. Logs land in build/crossing/.
+
+`make -j4 crossing-blocks` was run on the netlists of commit 198d019 (schematic; the trim
+bench at the nominal sample only). Its results:
+
+| Bench, figure | ss_cold_rc_low | ff_hot_rc_high | ff_hot_low_aux |
+|---|---|---|---|
+| photodiode, I-V error against the kit device | 0.12% | 0.07% | 0.07% |
+| alwayson, p_nw and standby_nw | 1.06 and 1.37 nW | 33.1 and 34.1 nW | 33.1 and 34.1 nW |
+| latch, dim and brown-out clears | 0 and 1 | 0 and 1 | 0 and 1 |
+| vlvh_levels, brown-out margin under the dim VL | 0.150 V | 0.230 V | 0.230 V |
+| ramp, WR2 edges and main-enable clears | 0 and 0 (missed) | 0 and 0 (missed) | 0 and 0 (missed) |
+| auxstart, VH time and tracking | 6.95 ms, +47.7 mV (missed) | not run | no VH within 30 ms (missed) |
+| trim, worst trimmed and untrimmed error | 3.5 and 36.9 mV | 1.6 and 66.2 mV | 1.6 and 66.1 mV |
+
+The auxstart run at ff_hot_rc_high collided with another run's folder and gave no result, and
+`crossing-harvester` has not been run; both stand on the pending list. The misses are the same
+as at the CI corners (ramp, aux-only tracking at ss_cold, the ff_hot cold start and standby),
+and stand there too.
 
 ## Files
 
@@ -115,4 +103,5 @@ block bench of the rail detectors alone, run by hand.
 | `hiplux/` | measurement code of the command benches |
 | `tests/` | unit tests of the measurement code, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossing/` | the configuration of the crossing runs, outside CI |
 | `doc/` | the design review and the notes on design failures |

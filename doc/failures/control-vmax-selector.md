@@ -7,5 +7,6 @@ their gate charge from it. An efficiency run at ss_cold on that tree (schematic,
 with a development configuration) delivered a negative output power (-10.8%) with mean VPD
 47 mV over the maximum-power point.
 
-The selector is back at W=2 L=0.15. It costs about 0.7 nA of standby at ff_hot, which the
-standby row still counts.
+The selector is back at short devices, now W=8 L=0.15, so that VMAX also holds when the new
+reference runs the main clock at 50 to 170 kHz at ss_cold (vlvh-slow-restart-ss-cold.md). Its
+leakage at ff_hot counts in the standby row.

@@ -1,5 +1,7 @@
 # vlvh_detector: cutting the comparators for 4 nA slowed them at ss_cold
 
+This design was later reverted; see vlvh-slow-restart-ss-cold.md.
+
 With the divider down to about 0.9 nA (see vlvh-divider-bottom-plate.md) the block still
 drew 12.7 nA at ff_hot and 1.3 V. Of that, 4 nA was the second stages: their
 pfet_01v8 of L=0.15 leaked 1 to 2 nA each with the sense node a few mV under VAUX. An hvt

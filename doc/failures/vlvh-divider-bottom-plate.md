@@ -1,5 +1,7 @@
 # vlvh_detector: a capacitor divider with bottom plates cleared the latch in a dim dip
 
+This design was later reverted; see vlvh-slow-restart-ss-cold.md.
+
 To take the divider out of the ss_cold speed budget, we narrowed its eight lvt diodes to
 W=2 and put a MIM capacitor across each one, so that the taps follow a step of VAUX through
 the capacitors and the diodes only hold the DC ratio. With eight equal capacitors of
