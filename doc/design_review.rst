@@ -159,15 +159,18 @@ wait for the bank's redesign.
        31.7 nA, because its VAUX copy ran at 0.9 V of drain and the VBN_MAIN branch stayed on
        with the main clock stopped.
      - blocks cold start at ff_hot
-     - iref_tune's copies are cascoded and its VBN_MAIN branch is switched by MAIN_EN. The
-       rail detectors' and the bank's bias are bounded at ff_hot.
-     - ``alwayson`` prints each block's share and ``standby_nw`` (row ``standby_hot``).
+     - iref_tune's copies are cascoded and its VBN_MAIN branch is switched by MAIN_EN, which
+       brings it under 0.01 nA in standby at ff_hot. The bank's and the rail detectors' bias
+       (about 15 nA each at ff_hot) are still open.
+     - ``alwayson`` prints each block's share and ``standby_nw`` (row ``standby_hot``, open).
    * - R17
      - At ss_cold and 1 uW, mean VPD sat 59 mV over the maximum-power point because the main
        clock ran slow in the cold.
      - margin of efficiency
-     - The main clock follows the same reference as the aux clock.
-     - ``efficiency`` prints ``track_mv`` (row ``tracking``).
+     - The main clock follows the same reference as the aux clock, and the VMAX selector is
+       wide enough for the faster main clock at ss_cold.
+     - ``efficiency`` prints ``track_mv`` (row ``tracking``): +18 mV at ss_cold, -3 mV at tt,
+       +33 mV at ff_hot, which stays open.
    * - R18
      - The cold-start bench took the VH crossing at half of the run's own VAUX peak, so a run
        that reached 0.28 mV could print a start time.
