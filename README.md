@@ -108,7 +108,7 @@ one gmin, 1e-15 S, from the sign-off configuration, and reads its crossings at a
 | ramp | deck + post | detectors, rail detectors and control on a 3 mV/ms VPD fall through LD370 | 3 | 0.5 to 0.5 |
 | photodiode | deck | DC sweep of the bench photodiode against the kit device | 3 | under 0.1 |
 
-Each run is one ngspice thread. The whole `.ci/run` took about 40 minutes on eight cores;
+Each run is one ngspice thread. The whole `.ci/run` took 39 minutes on eight cores;
 the longest single runs are the efficiency run at ss_cold (about 29 minutes) and the 30 ms cold
 starts that do not reach VH. A run of the efficiency, cold-start or aux-rail benches that was
 still going at the moment of this table is counted from its own start to its end.
