@@ -35,22 +35,31 @@ def stops(tail=TAIL):
 
 def bright_cycle(time, signals, tail=TAIL):
     """First VH crossing, then the first aux restart with BRIGHT high and the VH crossing
-    that ends it. A run that stops short of any of them fails."""
+    that ends it. A run that stops short of any of them fails.
+
+    The restart is the first time after the aux stop that follows the enable at which STOP is
+    low and BRIGHT high together, the same condition the transient pauses on: at ff_hot BRIGHT
+    rises within a step of STOP falling, so reading BRIGHT at STOP's crossing alone misses it.
+    """
     high = measure.LOGIC_HIGH
     enable = measure.crossings(time, signals["main_en"], high, "rise")
     if len(enable) == 0:
         raise measure.MeasurementError("VAUX never reached VH")
-    bright = signals["bright"] > high
-    restarts = [t for t in measure.crossings(time, signals["stop"], high, "fall")
-                if t > enable[0] and np.interp(t, time, bright.astype(float)) > 0.5]
-    if not restarts:
+    start = int(np.searchsorted(time, enable[0]))
+    stopped = measure.first_together(time[start:], [(signals["stop"][start:], high)])
+    if stopped is None:
+        raise measure.MeasurementError("the aux pump did not stop after the first VH crossing")
+    start = int(np.searchsorted(time, stopped))
+    restart = measure.first_together(time[start:], [(-signals["stop"][start:], -high),
+                                                    (signals["bright"][start:], high)])
+    if restart is None:
         raise measure.MeasurementError("no aux restart with BRIGHT high after the first VH crossing")
-    ends = [t for t in measure.crossings(time, signals["stop"], high, "rise") if t > restarts[0]]
+    ends = [t for t in measure.crossings(time, signals["stop"], high, "rise") if t > restart]
     if not ends:
         raise measure.MeasurementError("the first bright aux cycle did not reach VH")
     if time[-1] - ends[0] < 0.9 * tail:
         raise measure.MeasurementError("the run ended before the tail after the bright VH crossing")
-    return float(enable[0]), float(restarts[0]), float(ends[0])
+    return float(enable[0]), float(restart), float(ends[0])
 
 
 def main():

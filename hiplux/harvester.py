@@ -56,32 +56,39 @@ def size_photodiode(workdir, power, units=UNITS):
     return dict(figures, units=units)
 
 
-def open_circuit_deck(power, voc):
+def scaled_sizing_deck(title, power, units, iph, instances, node, goal, bounds, trial, step, keeps,
+                       check="", figures=()):
+    """A photodiode sized in two steps: the photocurrent is bisected (geometrically, 40 times,
+    within bounds) until the trial lines, ending in an `if` that is true when the photocurrent
+    is too high, hold; then photocurrent and area are scaled together to give `power`, which
+    keeps what the trial set. check runs at the final size before its DC sweep; figures are
+    extra vectors to print.
+    """
     header = ngspice.corner_header()
-    return f"""* photodiode sizing by open-circuit voltage
+    low, high = bounds
+    check = f"{check}\n" if check else ""
+    echo = "".join(f'echo "{name} = $&{vector}"\n' for name, vector in figures)
+    vcheck = "let vcheck = 0\n" if figures else ""
+    return f"""* {title}
 {header}
 {ngspice.photodiode_include(header)}
-.param iph=1e-7 units=1e6
-xopen vopen 0 photodiode iph={{iph}} units={{units}} rise=1u
-xload vload 0 photodiode iph={{iph}} units={{units}} rise=1u
-vsweep vload 0 0
+.param iph={iph:g} units={units:g}
+{instances}
 .control
 set num_threads=1
 
-* photocurrent for the open-circuit voltage at a trial area
+* {goal}
 * Vectors made before the first analysis stay visible after the analyses below.
-let low = 1e-13
-let high = 1e-4
-let iset = 1e-7
+let low = {low:g}
+let high = {high:g}
+let iset = {iph:g}
 let iph_final = 0
 let units_final = 0
-let vcheck = 0
-repeat 40
+{vcheck}repeat 40
   let iset = sqrt(low * high)
   alterparam iph = $&iset
   reset
-  op
-  if v(vopen) > {voc}
+{trial}
     let high = iset
   else
     let low = iset
@@ -89,31 +96,39 @@ repeat 40
 end
 alterparam iph = $&iset
 reset
-dc vsweep 0.02 0.7 0.001
-let p = v(vload)*i(vsweep)
+dc vsweep 0.02 0.7 {step:g}
+let p = v({node})*i(vsweep)
 meas dc ptrial max p
 
-* photocurrent and area scaled together keep the open-circuit voltage
+* photocurrent and area scaled together keep {keeps}
 let scale = {power} / ptrial
 let iph_final = iset * scale
-let units_final = 1e6 * scale
+let units_final = {units:g} * scale
 alterparam iph = $&iph_final
 alterparam units = $&units_final
 reset
-op
-let vcheck = v(vopen)
-dc vsweep 0.02 0.7 0.0005
-let p = v(vload)*i(vsweep)
+{check}dc vsweep 0.02 0.7 0.0005
+let p = v({node})*i(vsweep)
 meas dc pmax max p
 meas dc vmpp max_at p
-echo "voc = $&vcheck"
-echo "iph = $&iph_final"
+{echo}echo "iph = $&iph_final"
 echo "units = $&units_final"
 echo "pmpp = $&pmax"
 echo "vmpp = $&vmpp"
 .endc
 .end
 """
+
+
+def open_circuit_deck(power, voc):
+    return scaled_sizing_deck(
+        "photodiode sizing by open-circuit voltage", power, 1e6, 1e-7,
+        "xopen vopen 0 photodiode iph={iph} units={units} rise=1u\n"
+        "xload vload 0 photodiode iph={iph} units={units} rise=1u\n"
+        "vsweep vload 0 0",
+        "vload", "photocurrent for the open-circuit voltage at a trial area", (1e-13, 1e-4),
+        f"  op\n  if v(vopen) > {voc}", 0.001, "the open-circuit voltage",
+        check="op\nlet vcheck = v(vopen)", figures=(("voc", "vcheck"),))
 
 
 def size_open_circuit(workdir, power, voc):
@@ -131,60 +146,13 @@ def size_open_circuit(workdir, power, voc):
 
 
 def mpp_deck(power, vmpp):
-    header = ngspice.corner_header()
-    return f"""* photodiode sizing by maximum-power point
-{header}
-{ngspice.photodiode_include(header)}
-.param iph=1e-6 units={UNITS:g}
-xpd vpd 0 photodiode iph={{iph}} units={{units}} rise=1u
-vsweep vpd 0 0
-.control
-set num_threads=1
-
-* photocurrent that puts the maximum-power point at vmpp on the standard area
-* Vectors made before the first analysis stay visible after the analyses below.
-let low = 1e-12
-let high = 1e-2
-let iset = 1e-6
-let iph_final = 0
-let units_final = 0
-repeat 40
-  let iset = sqrt(low * high)
-  alterparam iph = $&iset
-  reset
-  dc vsweep 0.02 0.7 0.0005
-  let p = v(vpd)*i(vsweep)
-  meas dc vtrial max_at p
-  if vtrial > {vmpp}
-    let high = iset
-  else
-    let low = iset
-  end
-end
-alterparam iph = $&iset
-reset
-dc vsweep 0.02 0.7 0.0005
-let p = v(vpd)*i(vsweep)
-meas dc ptrial max p
-
-* photocurrent and area scaled together keep the maximum-power point
-let scale = {power} / ptrial
-let iph_final = iset * scale
-let units_final = {UNITS:g} * scale
-alterparam iph = $&iph_final
-alterparam units = $&units_final
-reset
-dc vsweep 0.02 0.7 0.0005
-let p = v(vpd)*i(vsweep)
-meas dc pmax max p
-meas dc vmpp max_at p
-echo "iph = $&iph_final"
-echo "units = $&units_final"
-echo "pmpp = $&pmax"
-echo "vmpp = $&vmpp"
-.endc
-.end
-"""
+    return scaled_sizing_deck(
+        "photodiode sizing by maximum-power point", power, UNITS, 1e-6,
+        "xpd vpd 0 photodiode iph={iph} units={units} rise=1u\nvsweep vpd 0 0",
+        "vpd", "photocurrent that puts the maximum-power point at vmpp on the standard area",
+        (1e-12, 1e-2),
+        "  dc vsweep 0.02 0.7 0.0005\n  let p = v(vpd)*i(vsweep)\n  meas dc vtrial max_at p\n"
+        f"  if vtrial > {vmpp}", 0.0005, "the maximum-power point")
 
 
 def size_for_mpp(workdir, power, vmpp):

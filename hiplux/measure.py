@@ -30,6 +30,17 @@ def load_columns(path, names, rising=True):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def sweep(inputs, outputs):
+    """Two matching one-dimensional arrays of finite values, as float arrays; else raises."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or len(inputs) < 2:
+        raise MeasurementError(f"a sweep needs matching arrays, got {inputs.shape} and {outputs.shape}")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasurementError("the sweep holds non-finite values")
+    return inputs, outputs
+
+
 def window(time, values, start, stop):
     if not start < stop:
         raise MeasurementError(f"empty window {start}..{stop}")

@@ -54,12 +54,7 @@ def toggles(vaux, output):
 
 
 def sweep_difference(vaux, output):
-    vaux = np.asarray(vaux, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if vaux.ndim != 1 or vaux.shape != output.shape or len(vaux) < 2:
-        raise measure.MeasurementError(f"a sweep needs matching arrays, got {vaux.shape} and {output.shape}")
-    if not (np.all(np.isfinite(vaux)) and np.all(np.isfinite(output))):
-        raise measure.MeasurementError("the sweep holds non-finite values")
+    vaux, output = measure.sweep(vaux, output)
     return vaux, output - 0.5 * vaux
 
 

@@ -244,12 +244,7 @@ def trip_point(inputs, outputs, level, edge="rise"):
     The inputs must rise. A sweep with no such crossing, with a crossing the other way, or
     with more than one crossing is garbled and raises.
     """
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != outputs.shape or len(inputs) < 2:
-        raise measure.MeasurementError(f"a sweep needs matching inputs and outputs, got {inputs.shape} and {outputs.shape}")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
-        raise measure.MeasurementError("the sweep holds non-finite values")
+    inputs, outputs = measure.sweep(inputs, outputs)
     if np.any(np.diff(inputs) <= 0):
         raise measure.MeasurementError("the sweep inputs do not rise")
     other = "fall" if edge == "rise" else "rise"

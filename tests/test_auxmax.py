@@ -27,6 +27,14 @@ def test_the_first_bright_cycle():
     assert auxmax.bright_cycle(time, signals) == pytest.approx((1e-3, 1.3e-3, 1.6e-3), abs=1e-6)
 
 
+@pytest.mark.parametrize("bright_at, restart", [(1.3002e-3, 1.3002e-3), (1.2998e-3, 1.3e-3),
+                                                 (1.4e-3, 1.4e-3)])
+def test_bright_rising_with_or_after_the_restart(bright_at, restart):
+    # at ff_hot BRIGHT rises a step after STOP falls; the restart is when both hold
+    time, signals = run(bright_at=bright_at)
+    assert auxmax.bright_cycle(time, signals) == pytest.approx((1e-3, restart, 1.6e-3), abs=2e-7)
+
+
 def test_stop_still_low_at_the_enable_is_no_restart():
     # at 10 uW the aux pump stops only after the enable; that first rise is not a bright cycle
     time, signals = run(stop=1.25e-3)

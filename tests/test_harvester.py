@@ -63,15 +63,20 @@ def test_open_circuit_sizing_scales_one_junction(monkeypatch, tmp_path):
     assert " m=" not in deck and "fcopies" not in deck
 
 
-@pytest.mark.parametrize("figures", [
-    {"voc": 0.3004, "iph": 1e-8, "units": 3e5, "pmpp": 1.03e-7, "vmpp": 0.24},
-    {"voc": 0.2980, "iph": 1e-8, "units": 3e5, "pmpp": 1.0e-7, "vmpp": 0.24},
+@pytest.mark.parametrize("size, temp, figures", [
+    ("open", 0, {"voc": 0.3004, "iph": 1e-8, "units": 3e5, "pmpp": 1.03e-7, "vmpp": 0.24}),
+    ("open", 0, {"voc": 0.2980, "iph": 1e-8, "units": 3e5, "pmpp": 1.0e-7, "vmpp": 0.24}),
+    ("mpp", 27, {"iph": 1e-6, "units": 3e5, "pmpp": 1.0e-6, "vmpp": 0.2035}),
+    ("mpp", 27, {"iph": 1e-6, "units": 3e5, "pmpp": 0.98e-6, "vmpp": 0.2000}),
 ])
-def test_open_circuit_sizing_that_misses_fails(monkeypatch, tmp_path, figures):
-    header(monkeypatch, tmp_path, ".temp 0\n")
+def test_sizing_that_misses_fails(monkeypatch, tmp_path, size, temp, figures):
+    header(monkeypatch, tmp_path, f".temp {temp}\n")
     monkeypatch.setattr(harvester.ngspice, "run", lambda *args, **kwargs: figures)
     with pytest.raises(harvester.ngspice.SimulationError):
-        harvester.size_open_circuit(tmp_path, 1e-7, 0.30)
+        if size == "open":
+            harvester.size_open_circuit(tmp_path, 1e-7, 0.30)
+        else:
+            harvester.size_for_mpp(tmp_path, 1e-6, 0.2)
 
 
 def test_open_circuit_sizing_returns_the_swept_power(monkeypatch, tmp_path):
@@ -79,17 +84,6 @@ def test_open_circuit_sizing_returns_the_swept_power(monkeypatch, tmp_path):
     figures = {"voc": 0.3002, "iph": 1e-8, "units": 3e5, "pmpp": 1.004e-7, "vmpp": 0.24}
     monkeypatch.setattr(harvester.ngspice, "run", lambda *args, **kwargs: figures)
     assert harvester.size_open_circuit(tmp_path, 1e-7, 0.30)["pmpp"] == 1.004e-7
-
-
-@pytest.mark.parametrize("figures", [
-    {"iph": 1e-6, "units": 3e5, "pmpp": 1.0e-6, "vmpp": 0.2035},
-    {"iph": 1e-6, "units": 3e5, "pmpp": 0.98e-6, "vmpp": 0.2000},
-])
-def test_sizing_for_a_maximum_power_point_that_misses_fails(monkeypatch, tmp_path, figures):
-    header(monkeypatch, tmp_path, ".temp 27\n")
-    monkeypatch.setattr(harvester.ngspice, "run", lambda *args, **kwargs: figures)
-    with pytest.raises(harvester.ngspice.SimulationError):
-        harvester.size_for_mpp(tmp_path, 1e-6, 0.2)
 
 
 def test_sizing_for_a_maximum_power_point_bisects_on_it(monkeypatch, tmp_path):

@@ -95,3 +95,20 @@ def test_first_together_never():
 def test_first_together_from_the_start():
     time = np.linspace(0, 1, 101)
     assert measure.first_together(time, [(np.ones_like(time), 0.5)]) == 0.0
+
+
+def test_sweep_returns_float_arrays():
+    inputs, outputs = measure.sweep([0, 1, 2], [3, 4, 5])
+    assert inputs.dtype == float and list(outputs) == [3.0, 4.0, 5.0]
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([0, 1, 2], [3, 4]),
+    ([0], [3]),
+    ([[0, 1], [2, 3]], [[0, 1], [2, 3]]),
+    ([0, 1, np.nan], [3, 4, 5]),
+    ([0, 1, 2], [3, np.inf, 5]),
+])
+def test_a_garbled_sweep_fails(inputs, outputs):
+    with pytest.raises(measure.MeasurementError):
+        measure.sweep(inputs, outputs)
