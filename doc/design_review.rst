@@ -200,7 +200,7 @@ wait for the bank's redesign.
      - One junction with the kit photodiode's saturation currents, emission coefficient,
        temperature law and capacitance at the chosen area.
      - ``photodiode`` compares its I-V with the kit device at every corner (row
-       ``photodiode_match``).
+       ``photodiode_match``, over at least 20 points above 1 nA, row ``photodiode_points``).
    * - R22
      - The sign-off run took 113 minutes on eight cores.
      - blocks every landing
@@ -221,7 +221,9 @@ wait for the bank's redesign.
      - At tt and 1 uW VPD swung 60 mV about its mean, and LD420 read high through the whole
        run because the ripple's peaks reached its trigger.
      - degrades tracking
-     - VPD ripple within 40 mV, and detectors that read the mean.
+     - Open: VPD ripple within 40 mV, and detectors that read the mean (a filter at their
+       input or a reading at a fixed clock phase), are not built; both stand on the pending
+       list.
      - ``efficiency`` prints the ripple (row ``vpd_ripple``) and each WR output's share of
        the window.
    * - R31

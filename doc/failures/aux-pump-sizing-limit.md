@@ -39,4 +39,5 @@ between the last stage and VAUX, body on VAUX, gate on STOP, cuts the draw from 
 under 0.01 nA at tt, and leaves the running figures unchanged (10.1 nA at ss_cold,
 14.3 nA at ff_hot, 82 nA at tt into 1.1 V; scratch block benches with the gate tied to
 VSS or VAUX). It needs a STOP port on aux_pump, which the core would have to pass, and
-its start from VAUX at 0 V has not been simulated.
+its start from VAUX at 0 V had not been simulated then. It has since been built, with the
+STOP port passed by the core (see aux-pump-idle-drain.md).

@@ -9,6 +9,9 @@ ff_hot). The previous pump, with W=8 pfet switches, took 5.0 nA and 16 nA at the
 points in the scratch copy of the same bench. None of this shows in the alwayson bench,
 which has no pump.
 
-This is open. A pfet between the last stage and VAUX, gated by STOP so that it is off with
+A pfet between the last stage and VAUX, gated by STOP so that it is off with
 its gate at VAUX while the pump rests, would block the path, but aux_pump has no STOP port
 today and the core (spice/hiplux_core.spice) would have to pass it.
+
+Fixed since: aux_pump has a STOP port and that switch, and the core passes STOP to it (see
+aux-pump-idle-drain.md).
