@@ -125,23 +125,33 @@ with high passives (ff_hot_rc_high), and ff_hot with the aux rail at 1.1 V (ff_h
 harvester at 1 uW with the photodiode's maximum-power point at 0.2 V and at 0.5 V at each CI
 corner. Logs land in build/crossing/.
 
-`make -j4 crossing-blocks` was run on the netlists of commit 198d019 (schematic; the trim
-bench at the nominal sample only). Its results:
+`make -j2 crossing-blocks` and `make -j3 crossing-harvester` were run on commit 0e4b5a3
+(schematic; the trim bench at the nominal sample only). The block results:
 
 | Bench, figure | ss_cold_rc_low | ff_hot_rc_high | ff_hot_low_aux |
 |---|---|---|---|
 | photodiode, I-V error against the kit device | 0.12% | 0.07% | 0.07% |
-| alwayson, p_nw and standby_nw | 1.06 and 1.37 nW | 33.1 and 34.1 nW | 33.1 and 34.1 nW |
+| alwayson, p_nw and standby_nw | 1.14 and 1.14 nW | 48.4 and 50.7 nW (missed) | 48.4 and 50.7 nW (missed) |
 | latch, dim and brown-out clears | 0 and 1 | 0 and 1 | 0 and 1 |
-| vlvh_levels, brown-out margin under the dim VL | 0.150 V | 0.230 V | 0.230 V |
+| vlvh_levels, brown-out margin under the dim VL | 0.140 V | 0.220 V | 0.220 V |
 | ramp, WR2 edges and main-enable clears | 0 and 0 (missed) | 0 and 0 (missed) | 0 and 0 (missed) |
-| auxstart, VH time and tracking | 6.95 ms, +47.7 mV (missed) | not run | no VH within 30 ms (missed) |
+| auxstart, VH time and tracking | 9.62 ms, +48.3 mV (missed) | no VH within 30 ms (missed) | no VH within 30 ms, VAUX 1.07 V (missed) |
 | trim, worst trimmed and untrimmed error | 3.5 and 36.9 mV | 1.6 and 66.2 mV | 1.6 and 66.1 mV |
 
-The auxstart run at ff_hot_rc_high collided with another run's folder and gave no result, and
-`crossing-harvester` has not been run; both stand on the pending list. The misses are the same
-as at the CI corners (ramp, aux-only tracking at ss_cold, the ff_hot cold start and standby),
-and stand there too.
+The harvester at 1 uW, with the photodiode sized for its maximum-power point at 0.2 V and at
+0.5 V (efficiency bench, from 0 V):
+
+| Corner | Maximum-power point 0.2 V | Maximum-power point 0.5 V |
+|---|---|---|
+| tt | no figure: the main enable sets at 9.4 ms, then VAUX sags to 1.20 V with the aux pump running and never reaches VH again; mean VPD 0.259 V, almost no output | 49.8%, mean VPD 0.386 V (-114 mV), region read 5 against 4 |
+| ss_cold | no figure: VPD sits at 0.256 V, under the aux clock's burst-stop release, and VAUX stays at 0.27 V | -25.4%: current flows back out of the reservoir; mean VPD 0.539 V (+39 mV), VAUX falls to 0.98 V in a 0.26 ms window |
+| ff_hot | no figure: VAUX reaches only 0.68 V in 25 ms | 28.6%, mean VPD 0.313 V (-188 mV) |
+
+Every case with its maximum-power point at 0.2 V fails, and at 0.5 V the main clock loads the
+photodiode far below its maximum-power point at tt and ff_hot, and the reservoir discharges
+into the macro at ss_cold. These stand on the pending list (crossing_runs). The block misses
+are the same as at the CI corners (ramp, aux-only tracking at ss_cold, the ff_hot cold start,
+always-on draw and standby) and stand there too.
 
 ## Files
 
