@@ -38,30 +38,30 @@ pump's output switch is off while STOP is high.
 
 Every figure below is from the schematic (the xschem leaves netlisted with their junction
 areas and estimated wire loads), never from an extracted layout, because nothing is drawn yet.
-They come from `signoff run signoff/hiplux.toml` in a fresh clone of commit b711bbd, run as
-`.ci/run` with an empty HOME on eight cores; the commit after it changes only this README, the
-pending list and the design review. Rows marked (own) are the project's own; the others are the
+They come from `signoff run signoff/hiplux.toml` in a fresh clone of commit a40921e, run as
+`.ci/run` with an empty HOME on eight cores (30.4 minutes wall, verdict SIGNOFF OPEN); the commit
+after it changes only this README and the pending list's references to that run. Rows marked (own) are the project's own; the others are the
 specification's. A full run leaves every figure in build/signoff/hiplux/spec/table.md.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Efficiency at 1 uW, one whole aux cycle (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 60.6% |  | 36.5% |
-| Mean VPD and maximum-power point (efficiency) | printed | 0.392, 0.395 V | ,  | 0.323, 0.290 V |
-| Tracking error (efficiency.track_mv) | within 30 mV (own) | -3 mV |  | +33 mV |
-| VPD ripple (efficiency.vpd_ripple_mv) | at most 40 mV (own) | 81 mV |  | 76 mV |
-| Region read and region of mean VPD (efficiency.region_error) | equal (own) | 5 and 4 |  and  | 3 and 3 |
+| Efficiency at 1 uW, one whole aux cycle (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 60.6% | 35.1% | 36.5% |
+| Mean VPD and maximum-power point (efficiency) | printed | 0.392, 0.395 V | 0.482, 0.465 V | 0.323, 0.290 V |
+| Tracking error (efficiency.track_mv) | within 30 mV (own) | -3 mV | +18 mV | +33 mV |
+| VPD ripple (efficiency.vpd_ripple_mv) | at most 40 mV (own) | 81 mV | 104 mV | 76 mV |
+| Region read and region of mean VPD (efficiency.region_error) | equal (own) | 5 and 4 | 5 and 5 | 3 and 3 |
 | Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 5.30 ms | 11.52 ms | no VH in 30 ms (VAUX 1.07 V) |
 | Cold start, 100 nW, open circuit 0.30 V | printed | 6.36 ms | no VH in 30 ms (VAUX 1.30 V) | no VH in 30 ms (VAUX 0.75 V) |
 | Cold start, 20 nW, open circuit 0.35 V | stretch, 30 ms | 29.09 ms | no VH in 30 ms (VAUX 1.33 V) | no VH in 30 ms (VAUX 0.53 V) |
-| Aux-only cold start, VH time and tracking (auxstart.track_mv) | tracking within 30 mV (own) | VH at 5.30 ms, -0 mV | VH at 11.53 ms, +48 mV | no VH in 30 ms |
+| Aux-only cold start, VH time and tracking (auxstart.track_mv) | tracking within 30 mV (own) | VH at 5.30 ms, -0 mV | VH at 11.53 ms, +48 mV | no VH in 30 ms, -6 mV |
 | LD250 error after trim, worst of 16 (trim.err250_mv) | within 10 mV | -4.4 mV | -4.2 mV | -4.2 mV |
 | LD310 error after trim, worst of 16 (trim.err310_mv) | within 10 mV | -4.5 mV | +5.5 mV | -3.9 mV |
 | LD370 error after trim, worst of 16 (trim.err370_mv) | within 10 mV | +3.9 mV | -5.9 mV | -5.3 mV |
 | LD420 error after trim, worst of 16 (trim.err420_mv) | within 10 mV | -4.9 mV | -6.0 mV | -5.7 mV |
 | Largest untrimmed error, worst of 16 (trim.untrimmed_mv) | printed | 9 mV | 42 mV | 71 mV |
-| Always-on draw, VAUX 1.3 V, VPD 0.42 V (alwayson.p_nw) | at most 10 nW at tt | 4.26 nW |  | 48.41 nW |
-| Standby with control and latches (alwayson.standby_nw) | at most 13 nW at ff_hot (own) | 4.3 nW |  | 50.7 nW |
-| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.80 V |  |  |
+| Always-on draw, VAUX 1.3 V, VPD 0.42 V (alwayson.p_nw) | at most 10 nW at tt | 4.26 nW | not run | 48.41 nW |
+| Standby with control and latches (alwayson.standby_nw) | at most 13 nW at ff_hot (own) | 4.3 nW | not run | 50.7 nW |
+| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.80 V | 1.88 V | 1.66 V |
 | Main-enable clears in dim cycles and in a brown-out (latch) | 0 and at least 1 (own) | 0 and 1 | 0 and 1 | 0 and 1 |
 | Brown-out level under the dim VL, falling (vlvh_levels.min_margin_v) | at least 0.1 V (own) | 0.160 V | 0.140 V | 0.220 V |
 | WR2 edges and main-enable clears on the light ramp (ramp) | exactly 1 and 0 (own) | 0 and 0 | 0 and 0 | 0 and 0 |
@@ -92,26 +92,27 @@ missing, builds every netlist from source and runs `make check`.
 The sign-off runs every bench at tt, ss_cold and ff_hot (the trim bench over 16 mismatch
 samples each, the cold start at three points of light). Every deck and command bench runs at
 one gmin, 1e-15 S, from the sign-off configuration, and reads its crossings at absolute levels
-(logic at 0.7 V, a rail at its detector's level). The minutes are CPU minutes of one run
-(one ngspice thread) in the sign-off run named under Results.
+(logic at 0.7 V, a rail at its detector's level). The minutes are those of one run in the
+sign-off run named under Results.
 
 | Bench | Kind | What it runs | Runs | CPU minutes each |
 |---|---|---|---|---|
-| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V over one whole aux cycle at least 1 ms after the main enable | 3 | 12.5 to 27.7 |
-| coldstart | command | photodiode sized by open-circuit voltage, dim VL by DC sweep, harvester from 0 V until ABOVE_VH with VAUX at the dim VL, or 30 ms | 9 | 3.0 to 18.0 |
-| auxstart | command | aux converter with the always-on blocks and control as load, from 0 V until VH or 30 ms | 3 | under 0.1 to 1.9 |
-| auxmax | command | harvester at 10 uW through the first VH crossing and the first bright aux cycle | 3 | under 0.1 to 6.9 |
-| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 0.6 to 1.8 |
-| alwayson | deck | always-on blocks and control at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 2 | 0.2 to 0.3 |
-| latch | deck + post | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.1 to 0.2 |
+| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V over one whole aux cycle at least 1 ms after the main enable | 3 | 8.5 to 21.6 |
+| coldstart | command | photodiode sized by open-circuit voltage, dim VL by DC sweep, harvester from 0 V until ABOVE_VH with VAUX at the dim VL, or 30 ms | 9 | 2.4 to 13.2 |
+| auxstart | command | aux converter with the always-on blocks and control as load, from 0 V until VH or 30 ms | 3 | 1.2 to 10.1 |
+| auxmax | command | harvester at 10 uW through the first VH crossing and the first bright aux cycle | 3 | 2.3 to 16.0 |
+| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 0.5 to 1.6 |
+| alwayson | deck | always-on blocks and control at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 2 | 0.2 |
+| latch | deck + post | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.1 |
 | vlvh_levels | deck + post | DC sweeps of vlvh_detector up and down, dim then bright | 3 | 0.4 to 0.5 |
-| ramp | deck + post | detectors, rail detectors and control on a 3 mV/ms VPD fall through LD370 | 3 | 0.5 to 0.5 |
+| ramp | deck + post | detectors, rail detectors and control on a 3 mV/ms VPD fall through LD370 | 3 | 0.4 to 0.5 |
 | photodiode | deck | DC sweep of the bench photodiode against the kit device | 3 | under 0.1 |
 
-Each run is one ngspice thread. The whole `.ci/run` took 39 minutes on eight cores;
-the longest single runs are the efficiency run at ss_cold (about 29 minutes) and the 30 ms cold
-starts that do not reach VH. A run of the efficiency, cold-start or aux-rail benches that was
-still going at the moment of this table is counted from its own start to its end.
+Each run is one ngspice thread, and its minutes are read as the time from its start to its
+end in that run, so on a loaded machine they are about its CPU minutes. The whole `.ci/run`
+took 30.4 minutes on eight cores; the longest single runs are the efficiency run at ss_cold
+(21.6 minutes), the aux-rail run at ss_cold (16.0 minutes) and the 30 ms cold start at ff_hot
+that does not reach VH (13.2 minutes).
 
 benches/vlvh.sp is a block bench of the rail detectors alone, run by hand; its 0.5 mV/us
 sweep outruns the detectors, so it reads their delay rather than their levels.
