@@ -78,7 +78,8 @@ covers the case, or says that nothing covers it yet.
        about two thirds of the time, and 30% efficiency fell to about 10%.
      - degrades efficiency
      - vlvh_detector has a third output, ABOVE_MIN, in both modes under the dim VL (0.94 V
-       at tt, 0.97 V at ss_cold, 0.87 V at ff_hot, schematic, bench ``vlvh_levels``). Only that
+       at tt, 0.97 V at ss_cold, 0.87 V at ff_hot, rising; schematic, bench ``vlvh_levels``
+       in the sign-off run of a40921e). Only that
        brown-out level clears the latch.
      - ``latch`` walks VAUX through two dim cycles and a brown-out, and prints
        ``dim_clears`` (row ``main_enable_dim``) and ``brownout_clears``.
@@ -91,7 +92,9 @@ covers the case, or says that nothing covers it yet.
      - Bound the whole ff_hot standby load on VAUX, latches and control included, to about
        10 nA up to 1.3 V, and all VAUX loads at 50 nW available, clocks and gate drive
        included, to 15 nW.
-     - Open. ``alwayson`` at ff_hot prints 83 nW (schematic) for the always-on blocks alone, and
+     - Open. ``alwayson`` at ff_hot printed 83 nW for the always-on blocks alone when this
+       case was found, and 50.7 nW with latches and control in the sign-off run of a40921e
+       (schematic); the iref_tune share is fixed (R16), and
        ``coldstart`` and ``efficiency`` at ff_hot show the cost; the bound stands on the
        pending list.
    * - R11
@@ -170,7 +173,7 @@ wait for the bank's redesign.
      - The main clock follows the same reference as the aux clock, and the VMAX selector is
        wide enough for the faster main clock at ss_cold.
      - ``efficiency`` prints ``track_mv`` (row ``tracking``): +18 mV at ss_cold, -3 mV at tt,
-       +33 mV at ff_hot, which stays open.
+       +33 mV at ff_hot (schematic, sign-off run of a40921e), which stays open.
    * - R18
      - The cold-start bench took the VH crossing at half of the run's own VAUX peak, so a run
        that reached 0.28 mV could print a start time.
@@ -231,6 +234,8 @@ wait for the bank's redesign.
        efficiency window ran in WR5.
      - blocks the tracking technique
      - A READY input holds each detector's comparison node at VAUX (outputs low) until the
-       main enable is set. At tt, VPD 0.39 V, LD370 then reads high 1.7 ms after READY.
+       main enable is set. At tt, VPD 0.39 V, LD370 then reads high 1.7 ms after READY
+       (the bank alone in a development deck under ``signoff sim``, schematic, recorded in
+       the detector power-up failure note).
      - ``efficiency`` prints each WR output's share and the region against mean VPD (row
        ``region_match``), and ``ramp``.

@@ -62,13 +62,13 @@ def scaled_sizing_deck(title, power, units, iph, instances, node, goal, bounds, 
     within bounds) until the trial lines, ending in an `if` that is true when the photocurrent
     is too high, hold; then photocurrent and area are scaled together to give `power`, which
     keeps what the trial set. check runs at the final size before its DC sweep; figures are
-    extra vectors to print.
+    (name, vector) pairs it sets, printed with the others.
     """
     header = ngspice.corner_header()
     low, high = bounds
     check = f"{check}\n" if check else ""
     echo = "".join(f'echo "{name} = $&{vector}"\n' for name, vector in figures)
-    vcheck = "let vcheck = 0\n" if figures else ""
+    vcheck = "".join(f"let {vector} = 0\n" for _, vector in figures)
     return f"""* {title}
 {header}
 {ngspice.photodiode_include(header)}
@@ -122,12 +122,13 @@ echo "vmpp = $&vmpp"
 
 def open_circuit_deck(power, voc):
     return scaled_sizing_deck(
-        "photodiode sizing by open-circuit voltage", power, 1e6, 1e-7,
-        "xopen vopen 0 photodiode iph={iph} units={units} rise=1u\n"
-        "xload vload 0 photodiode iph={iph} units={units} rise=1u\n"
-        "vsweep vload 0 0",
-        "vload", "photocurrent for the open-circuit voltage at a trial area", (1e-13, 1e-4),
-        f"  op\n  if v(vopen) > {voc}", 0.001, "the open-circuit voltage",
+        "photodiode sizing by open-circuit voltage", power, units=1e6, iph=1e-7,
+        instances="xopen vopen 0 photodiode iph={iph} units={units} rise=1u\n"
+                  "xload vload 0 photodiode iph={iph} units={units} rise=1u\n"
+                  "vsweep vload 0 0",
+        node="vload", goal="photocurrent for the open-circuit voltage at a trial area",
+        bounds=(1e-13, 1e-4), trial=f"  op\n  if v(vopen) > {voc}", step=0.001,
+        keeps="the open-circuit voltage",
         check="op\nlet vcheck = v(vopen)", figures=(("voc", "vcheck"),))
 
 
@@ -147,12 +148,13 @@ def size_open_circuit(workdir, power, voc):
 
 def mpp_deck(power, vmpp):
     return scaled_sizing_deck(
-        "photodiode sizing by maximum-power point", power, UNITS, 1e-6,
-        "xpd vpd 0 photodiode iph={iph} units={units} rise=1u\nvsweep vpd 0 0",
-        "vpd", "photocurrent that puts the maximum-power point at vmpp on the standard area",
-        (1e-12, 1e-2),
-        "  dc vsweep 0.02 0.7 0.0005\n  let p = v(vpd)*i(vsweep)\n  meas dc vtrial max_at p\n"
-        f"  if vtrial > {vmpp}", 0.0005, "the maximum-power point")
+        "photodiode sizing by maximum-power point", power, units=UNITS, iph=1e-6,
+        instances="xpd vpd 0 photodiode iph={iph} units={units} rise=1u\nvsweep vpd 0 0",
+        node="vpd", goal="photocurrent that puts the maximum-power point at vmpp on the standard area",
+        bounds=(1e-12, 1e-2),
+        trial="  dc vsweep 0.02 0.7 0.0005\n  let p = v(vpd)*i(vsweep)\n  meas dc vtrial max_at p\n"
+              f"  if vtrial > {vmpp}",
+        step=0.0005, keeps="the maximum-power point")
 
 
 def size_for_mpp(workdir, power, vmpp):

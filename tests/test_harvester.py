@@ -64,19 +64,20 @@ def test_open_circuit_sizing_scales_one_junction(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("size, temp, figures", [
-    ("open", 0, {"voc": 0.3004, "iph": 1e-8, "units": 3e5, "pmpp": 1.03e-7, "vmpp": 0.24}),
-    ("open", 0, {"voc": 0.2980, "iph": 1e-8, "units": 3e5, "pmpp": 1.0e-7, "vmpp": 0.24}),
-    ("mpp", 27, {"iph": 1e-6, "units": 3e5, "pmpp": 1.0e-6, "vmpp": 0.2035}),
-    ("mpp", 27, {"iph": 1e-6, "units": 3e5, "pmpp": 0.98e-6, "vmpp": 0.2000}),
+    (lambda path: harvester.size_open_circuit(path, 1e-7, 0.30), 0,
+     {"voc": 0.3004, "iph": 1e-8, "units": 3e5, "pmpp": 1.03e-7, "vmpp": 0.24}),
+    (lambda path: harvester.size_open_circuit(path, 1e-7, 0.30), 0,
+     {"voc": 0.2980, "iph": 1e-8, "units": 3e5, "pmpp": 1.0e-7, "vmpp": 0.24}),
+    (lambda path: harvester.size_for_mpp(path, 1e-6, 0.2), 27,
+     {"iph": 1e-6, "units": 3e5, "pmpp": 1.0e-6, "vmpp": 0.2035}),
+    (lambda path: harvester.size_for_mpp(path, 1e-6, 0.2), 27,
+     {"iph": 1e-6, "units": 3e5, "pmpp": 0.98e-6, "vmpp": 0.2000}),
 ])
 def test_sizing_that_misses_fails(monkeypatch, tmp_path, size, temp, figures):
     header(monkeypatch, tmp_path, f".temp {temp}\n")
     monkeypatch.setattr(harvester.ngspice, "run", lambda *args, **kwargs: figures)
     with pytest.raises(harvester.ngspice.SimulationError):
-        if size == "open":
-            harvester.size_open_circuit(tmp_path, 1e-7, 0.30)
-        else:
-            harvester.size_for_mpp(tmp_path, 1e-6, 0.2)
+        size(tmp_path)
 
 
 def test_open_circuit_sizing_returns_the_swept_power(monkeypatch, tmp_path):
