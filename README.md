@@ -39,8 +39,9 @@ pump's output switch is off while STOP is high.
 Every figure below is from the schematic (the xschem leaves netlisted with their junction
 areas and estimated wire loads), never from an extracted layout, because nothing is drawn yet.
 They come from `signoff run signoff/hiplux.toml` in a fresh clone of commit a40921e, run as
-`.ci/run` with an empty HOME on eight cores (30.4 minutes wall, verdict SIGNOFF OPEN); the commit
-after it changes only this README and the pending list's references to that run. Rows marked (own) are the project's own; the others are the
+`.ci/run` with an empty HOME on eight cores (30.4 minutes wall, verdict SIGNOFF OPEN); the commits
+after it change only documents, unit tests and the form of the photodiode sizing code, whose
+generated decks are unchanged. Rows marked (own) are the project's own; the others are the
 specification's. A full run leaves every figure in build/signoff/hiplux/spec/table.md.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot |
