@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists unit efficiency check signoff crossing crossing-blocks crossing-harvester clean
+.PHONY: all deps netlists schematics layout picture unit efficiency check signoff crossing crossing-blocks crossing-harvester clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -16,6 +16,18 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# the bank's leaves are drawn by a script from their sizes; run it after a size change
+schematics:
+	python3 xschem/draw/gen.py
+
+layout: build/layout/detector_bank.gds
+
+build/layout/detector_bank.gds: layout/detector_bank.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/detector_bank.tcl
+
+picture: build/layout/detector_bank.gds
+	$(PYTHON_EXE) layout/render.py $< layout/detector_bank.png
+
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
@@ -26,8 +38,12 @@ unit: deps
 efficiency: deps netlists
 	signoff sim signoff/hiplux.toml efficiency --corner tt
 
-signoff: netlists
-	signoff run signoff/hiplux.toml
+# both configurations run whatever the first gives, and the worse exit code stands
+signoff: netlists layout
+	status=0; \
+	signoff run signoff/hiplux.toml || status=$$?; \
+	signoff run signoff/detector_bank.toml || status=$$?; \
+	exit $$status
 
 # everything CI runs
 check: unit signoff

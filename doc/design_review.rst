@@ -127,8 +127,8 @@ Review of the first harvester
 
 The first harvester on transistors was then read as netlists and run block by block at tt,
 ss_cold and ff_hot. The cases below were shown by those runs (schematic). R23 to R27 concern
-the detector bank's temperature law, decision time, trim step and drawing; they are open and
-wait for the bank's redesign.
+the detector bank's temperature law, decision time, trim step and drawing, which the bank's
+redesign took up.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +210,53 @@ wait for the bank's redesign.
      - R21, stops at each figure's own end, and the light ramp on the detectors and control
        alone.
      - The CPU minutes of each bench in the README, from the sign-off run.
+   * - R23
+     - The triggers were half-diode drops set by leakage ratios and moved 0.4 to 1.2 mV/K;
+       calibrated at 27 C, LD420 was 55 mV off at 70 C.
+     - degrades tracking in the field
+     - Each trigger is now an nfet_01v8 input over one nfet_01v8 diode of the same size,
+       compared with an nfet_01v8_lvt reference at zero gate-source voltage, so the
+       threshold difference and one size ratio set it. Taller stacks, flat at tt, failed at
+       ss, 0 C (detector stack failure note). The drift is still about 0.2 to 0.7 mV/K, so
+       this stays open.
+     - ``trim_drift`` searches at 27 C and sweeps at 0 and 70 C (row ``trigger_drift``,
+       open).
+   * - R24
+     - A search decision at ss_cold took 317 ms at 2 mV of overdrive, because the comparison
+       node carried a W=80 cascode drain.
+     - blocks the logic's co-simulation
+     - The comparison node carries four 4/0.5 cascode fingers and the mirror's output
+       fingers, and READY is a strobe: held low before each decision, it sets x high and the
+       starved stage's output low, so every decision starts from the same side. On the
+       extracted bank a detector 5 mV over its trigger decides in 34 ms at tt, 27 C and in
+       0.45 s at ss, 0 C, not the 10 ms asked for, so the search waits 1 s a decision. No
+       regenerative latch is built.
+     - The ``trim`` bench of signoff/detector_bank.toml prints ``decision_ms``
+       (``calibration_wait`` on the pending list).
+   * - R25
+     - The trim LSB was 9.6 to 9.9 mV at ff_hot.
+     - margin of trigger rows
+     - Four multiplicative legs (bits 0 and 2 on the reference, bit 1 on the mirror's
+       input side, bit 3 on its output side) give 8.7 mV at tt. The corner spread of the
+       two-device stacks needs about that LSB to stay inside 16 codes, so the 7 mV goal is
+       not met.
+     - ``trim`` prints ``lsb_mv``, ``step_spread_pct`` and the untrimmed error
+       (``detector_trim_step`` on the pending list).
+   * - R26
+     - 354 devices and 7,089 um2 of gate, single-finger W=200 devices, widths no array can
+       draw, no reason beside any device.
+     - blocks the drawn bank
+     - 230 devices after merging, every one built from unit fingers (W the finger, m the
+       count) with its reason beside it; cascodes are a quarter of the reference's W/L.
+     - ``signoff run signoff/detector_bank.toml``: DRC in KLayout and Magic, LVS, and the
+       trigger row on the extracted bank.
+   * - R27
+     - The leaf schematics were grids of unwired instances joined by labels.
+     - review and hand-over
+     - detector_bank, detector_channel, code_latch and cal_divider are drawn with wires
+       inside each stage and labels only between stages, by xschem/draw/gen.py from the
+       sizes in xschem/draw/sizes.spice. The other leaves are not redrawn yet.
+     - Read at review.
    * - R28
      - control used pfet_01v8_hvt at W=0.42 L=8, a bin with a negative Pclm at ss.
      - model validity

@@ -1,10 +1,14 @@
 """Detector trim: the calibration search and the trigger measurement, one ngspice process."""
 
+import math
+import numbers
 import os
 import queue
 import re
 import subprocess
+import sys
 import threading
+from collections.abc import Mapping
 from pathlib import Path
 
 import numpy as np
@@ -16,11 +20,25 @@ TAP_FRACTION = {250: 0.50, 310: 0.62, 370: 0.74, 420: 0.84}
 CAL_VAUX = 1.3
 HOST_RESISTANCE = 10e3
 WIDTH = 4
-# Each decision waits this long. At ss and 0 C a 2 mV overdrive takes about 0.4 s to
-# carry a detector across, and a decision that has not settled errs only near a boundary.
-SETTLE = 0.5
+# Each decision waits this long after its strobe. At ss and 0 C the extracted bank takes about
+# 0.45 s to carry a detector across on 5 mV of overdrive, so 1 s decides about 2.5 mV; a
+# decision that has not settled reads low, which errs by at most that much next to a boundary.
+SETTLE = 1.0
+# READY low holds every comparison node at VAUX: the strobe that starts each decision from the
+# same side, so that a node left low by the last trial code need not climb back on pA.
+STROBE = 1e-3
+DECISION_OVERDRIVE = 5e-3
+DECISION_LIMIT = 2.0
 NEAR, WIDE = 0.014, 0.09
 CONFIRM = 1e-3
+SWEEP_MARGIN = 3e-3
+TOP_CODE = 2**WIDTH - 1
+
+# Trim step: both end codes, then the steps 0->1, 7->8 and 14->15 alone. All 16 codes would
+# take 64 bisections a run instead of 24, and the trim bench runs 48 times in a sign-off.
+STEP_CODES = (0, TOP_CODE, 1, 7, 8, 14)
+STEP_SPAN = 0.2
+STEP_RESOLUTION = 0.05e-3
 
 # A paused transient reports itself in words that otherwise mean failure, and the first pause
 # after an operating point can carry that point's iteration note. Both follow the stop line.
@@ -29,12 +47,13 @@ PAUSED = re.compile(r"doAnalyses: |simulation interrupted")
 FAILED = re.compile(r"(?i)timestep too small|no such command|unable to open|undefined parameter|"
                     r"too (few|many) parameters|singular matrix")
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 DONE = "trim-session-done"
 
-CONTROLS = ["cal_sel", "half", "load", "div_en"] + [f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH)]
+CONTROLS = ["cal_sel", "half", "load", "div_en", "ready"] + [f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH)]
 BANK_PINS = ("vpd tap250 tap310 tap370 tap420 cal_sel half load "
              + " ".join(f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH))
-             + " wr0 wr1 wr2 wr3 vaux 0 vaux")
+             + " wr0 wr1 wr2 wr3 vaux 0 ready")
 
 
 class OutOfRange(ngspice.SimulationError):
@@ -172,20 +191,25 @@ class TrimBench:
         levels = self.session.values(*(f"v(wr{k})[length(v(wr{k}))-1]" for k in range(len(TRIGGERS))))
         return [volts > self.vaux / 2 for volts in levels]
 
-    def search(self, settle=SETTLE):
+    def search(self, settle=SETTLE, strobe=STROBE):
         """Codes from the SAR, four decisions with the half-LSB leg on, VAUX at the calibration level.
 
-        The bank first runs idle on mid-scale codes; the calibration inputs rise with the
-        first trial code, and each decision is read after `settle`.
+        The bank first runs idle on mid-scale codes for `settle`. Each decision then sets its
+        trial code with READY low for `strobe`, releases READY and is read `settle` later.
         """
-        self.drive(vaux=CAL_VAUX, cal_sel=0, half=0, load=1, div_en=0)
+        self.drive(vaux=CAL_VAUX, cal_sel=0, half=0, load=1, div_en=0, ready=1)
         self.set_codes([MID_CODE] * len(TRIGGERS))
-        stops = [f"stop when time = {k * settle:g}" for k in range(1, WIDTH + 1)]
-        self.session.command(*stops, f"tran {settle / 200:g} {(WIDTH + 1) * settle:g} 0 {settle / 50:g}")
+        times = [settle]
+        for _ in range(WIDTH):
+            times += [times[-1] + strobe, times[-1] + strobe + settle]
+        stops = [f"stop when time = {t:.6g}" for t in times[:-1]]
+        self.session.command(*stops, f"tran {settle / 200:g} {times[-1]:.6g} 0 {settle / 50:g}")
 
         def compare(trial):
-            self.drive(cal_sel=1, half=1, div_en=1)
+            self.drive(cal_sel=1, half=1, div_en=1, ready=0)
             self.set_codes(trial)
+            self.session.command("resume")
+            self.drive(ready=1)
             self.session.command("resume")
             return self.outputs()
 
@@ -200,32 +224,59 @@ class TrimBench:
         tap, wr = self.session.values(f"v(tap{trigger})", f"v(wr{index})")
         return tap, wr > self.vaux / 2
 
-    def trigger(self, trigger, span, resolution):
+    def trigger(self, trigger, span, resolution, center=None):
         """Rising trigger of one detector, bisected over DC points of its input.
 
-        The bisection starts on the target plus and minus span; a detector that does not
-        trip inside that bracket raises. Two more points, CONFIRM either side of the result,
-        must agree with it, so that one wrong reading cannot pass unseen.
+        The bisection starts on center (by default the target) plus and minus span; a
+        detector that does not trip inside that bracket raises. Two more points, CONFIRM
+        either side of the result, must agree with it, so that one wrong reading cannot
+        pass unseen. Where they disagree, the trigger is read from a rising sweep instead.
         """
         fraction = TAP_FRACTION[trigger]
-        low, high = (trigger / 1000 - span) / fraction, (trigger / 1000 + span) / fraction
+        center = trigger / 1000 if center is None else center
+        low, high = (center - span) / fraction, (center + span) / fraction
         samples = [self.detector(trigger, low), self.detector(trigger, high)]
         if samples[0][1] or not samples[1][1]:
-            raise OutOfRange(f"LD{trigger} does not trip within {span * 1000:.0f} mV of its target")
+            raise OutOfRange(f"LD{trigger} does not trip within {span * 1000:.0f} mV of {center * 1000:.1f} mV")
         while (high - low) * fraction > resolution:
             middle = (low + high) / 2
             samples.append(self.detector(trigger, middle))
             low, high = (low, middle) if samples[-1][1] else (middle, high)
         samples += [self.detector(trigger, middle) for middle in (low - CONFIRM / fraction, high + CONFIRM / fraction)]
         inputs, levels = zip(*sorted(samples))
-        return trip_point(inputs, np.array(levels, dtype=float), 0.5)
+        try:
+            return trip_point(inputs, np.array(levels, dtype=float), 0.5)
+        except measure.MeasurementError as exc:
+            # An op near the trip can land on a second DC solution of the detector, one that a
+            # rising input never reaches, so we follow the input up from below instead.
+            print(f"LD{trigger}: the bisection's readings disagree ({exc}), swept instead", file=sys.stderr)
+            # whichever reading was wrong, the trigger lies between these two
+            first_high = min(tap for tap, high in samples if high)
+            last_low = max(tap for tap, high in samples if not high)
+            start = max(tap for tap, high in samples if not high and tap < first_high)
+            stop = min(tap for tap, high in samples if high and tap > last_low)
+            return self.swept_trigger(trigger, (start - SWEEP_MARGIN) / fraction, (stop + SWEEP_MARGIN) / fraction,
+                                      resolution)
+
+    def swept_trigger(self, trigger, low, high, resolution):
+        """Rising trigger from one DC sweep of the host reference, each point solved from the last."""
+        fraction = TAP_FRACTION[trigger]
+        path = f"sweep{trigger}.txt"
+        self.session.command(f"dc vhostref {low:.7g} {high:.7g} {resolution / fraction:.7g}",
+                             f"wrdata {path} v(tap{trigger}) v(wr{TRIGGERS.index(trigger)})")
+        _, columns = measure.load_columns(self.session.workdir / path, ["tap", "wr"])
+        trip, later = first_rise(columns["tap"], columns["wr"], self.vaux / 2, CONFIRM)
+        if later:
+            print(f"LD{trigger}: the sweep falls back {later} time{'s' * (later > 1)} further above the trip, "
+                  "taken as solutions that a rising input never reaches", file=sys.stderr)
+        return trip
 
     def triggers(self, codes, vaux, span=WIDE, resolution=0.1e-3):
         """Rising triggers, in volts, with these codes, the half-LSB leg off and VAUX at vaux.
 
         A detector that misses a narrow span is measured again on the wide one.
         """
-        self.drive(vaux=vaux, cal_sel=1, half=0, load=1, div_en=1)
+        self.drive(vaux=vaux, cal_sel=1, half=0, load=1, div_en=1, ready=1)
         self.set_codes([codes[t] for t in TRIGGERS])
         found = {}
         for t in TRIGGERS:
@@ -236,6 +287,59 @@ class TrimBench:
                     raise
                 found[t] = self.trigger(t, WIDE, resolution)
         return found
+
+    def code_sweep(self, vaux, codes=STEP_CODES, resolution=STEP_RESOLUTION):
+        """Rising triggers with every detector on each of the codes in turn: {trigger: {code: volts}}.
+
+        Codes 0 and 15 are bisected over STEP_SPAN around the target. Any other code is
+        looked for first within one mean step of the line between them, then over STEP_SPAN.
+        """
+        self.drive(vaux=vaux, cal_sel=1, half=0, load=1, div_en=1, ready=1)
+        found = {t: {} for t in TRIGGERS}
+        for code in codes:
+            self.set_codes([code] * len(TRIGGERS))
+            for t, known in found.items():
+                if 0 in known and TOP_CODE in known:
+                    step = (known[TOP_CODE] - known[0]) / TOP_CODE
+                    try:
+                        known[code] = self.trigger(t, max(abs(step), 2e-3), resolution, known[0] + code * step)
+                        continue
+                    except OutOfRange:
+                        pass
+                known[code] = self.trigger(t, STEP_SPAN, resolution)
+        return found
+
+    def decision_time(self, trigger, codes, overdrive=DECISION_OVERDRIVE, limit=DECISION_LIMIT, strobe=STROBE):
+        """Time from the strobe's release until one detector reads high, its tap `overdrive` over its trigger.
+
+        The detector is set up as in a search decision (CAL_SEL and HALF high, the trial code
+        `codes`), its trigger found by bisection, and the tap then held `overdrive` above it.
+        Returns None where the output has not risen after `limit`.
+        """
+        self.drive(vaux=CAL_VAUX, cal_sel=1, half=1, load=1, div_en=1, ready=1)
+        self.set_codes([codes[t] for t in TRIGGERS])
+        found = self.trigger(trigger, WIDE, 0.1e-3)
+        fraction = TAP_FRACTION[trigger]
+        self.session.command(f"alter vhostref dc={(found + overdrive) / fraction:.7g}")
+        self.drive(ready=0)
+        self.session.command(f"stop when time = {strobe:g}",
+                             f"tran {limit / 2000:g} {strobe + limit:g} 0 {limit / 200:g}")
+        self.drive(ready=1)
+        index = TRIGGERS.index(trigger)
+        out = self.session.command("resume", f"meas tran decision when v(wr{index})={self.vaux / 2:g} rise=1")
+        self.session.command("delete all")
+        for line in out:
+            match = VALUE.match(line.split("->", 1)[-1])
+            if match and match.group(1).lower() == "decision":
+                return float(match.group(2)) - strobe
+        return None
+
+    def temperature(self, celsius):
+        """Set the simulation temperature, and check on one operating point that ngspice uses it."""
+        reported = [float(match.group(1)) for line in self.session.command(f"option temp={celsius:g}", "op")
+                    if (match := TEMPERATURE.search(line))]
+        if not reported or abs(reported[-1] - celsius) > 1e-6:
+            raise ngspice.SimulationError(f"asked for {celsius:g} C, ngspice reports {reported or 'nothing'}")
 
 
 def trip_point(inputs, outputs, level, edge="rise"):
@@ -256,12 +360,140 @@ def trip_point(inputs, outputs, level, edge="rise"):
     return float(wanted[0])
 
 
+def first_rise(inputs, outputs, level, hold):
+    """Input at the first rise of a swept output through level, and the number of later falls.
+
+    The output must start below level and stay above it for hold after the rise. At 0 C a
+    sweep point that does not converge from the last is solved afresh, and can land on a low
+    solution 5 to 9 mV above the trip. A transient held 2 to 4 mV above the trip goes high
+    within 0.6 s (tt, extracted bank), so such later falls are counted, not judged.
+    """
+    inputs, outputs = measure.sweep(inputs, outputs)
+    if np.any(np.diff(inputs) <= 0):
+        raise measure.MeasurementError("the sweep inputs do not rise")
+    if outputs[0] >= level:
+        raise measure.MeasurementError("the sweep starts above the level")
+    rises = measure.crossings(inputs, outputs, level, "rise")
+    if not len(rises):
+        raise measure.MeasurementError(f"no rise through {level}")
+    trip = rises[0]
+    held = (inputs > trip) & (inputs <= trip + hold)
+    if inputs[-1] < trip + hold or np.any(outputs[held] <= level):
+        raise measure.MeasurementError(f"the output does not stay above {level} for {hold:g} after its rise")
+    return float(trip), len(measure.crossings(inputs, outputs, level, "fall"))
+
+
+def finite(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise measure.MeasurementError(f"expected a finite number, got {value!r}")
+    return float(value)
+
+
+def each_detector(values):
+    """The values of a {trigger: value} mapping in TRIGGERS order; a missing or extra detector raises."""
+    if not isinstance(values, Mapping) or set(values) != set(TRIGGERS):
+        raise measure.MeasurementError(f"expected one value for each of {TRIGGERS}, got {values!r}")
+    return [values[t] for t in TRIGGERS]
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign. Of +x and -x, +x is taken."""
+    values = [finite(value) for value in values]
+    if not values:
+        raise measure.MeasurementError("no values to take the worst of")
+    return max(values, key=lambda value: (abs(value), value))
+
+
+def largest(values):
+    values = [finite(value) for value in values]
+    if not values:
+        raise measure.MeasurementError("no values to take the largest of")
+    return max(values)
+
+
+def errors_mv(triggers):
+    """Each trigger's distance from its target, in mV."""
+    return {t: (finite(volts) - t / 1000) * 1000 for t, volts in zip(TRIGGERS, each_detector(triggers))}
+
+
+def worst_error(triggers):
+    """Error of largest magnitude among the four triggers, with its sign, in mV."""
+    return signed_worst(errors_mv(triggers).values())
+
+
+def trim_step(triggers):
+    """Mean trim step of one detector, in volts, and the largest deviation of one step from it, in percent.
+
+    triggers maps codes to that detector's triggers. The mean is taken from code 0 to 15, and
+    the single steps between each two neighbouring codes present. A trim whose trigger does
+    not rise with the code raises, because the search assumes it does.
+    """
+    if not isinstance(triggers, Mapping):
+        raise measure.MeasurementError(f"expected {{code: trigger}}, got {triggers!r}")
+    if not all(isinstance(code, numbers.Integral) and not isinstance(code, bool) and 0 <= code <= TOP_CODE
+               for code in triggers):
+        raise measure.MeasurementError(f"codes must lie in 0..{TOP_CODE}, got {list(triggers)}")
+    codes = sorted(triggers)
+    if codes[:1] != [0] or codes[-1:] != [TOP_CODE]:
+        raise measure.MeasurementError(f"the mean step needs codes 0 and {TOP_CODE}, got {codes}")
+    volts = {code: finite(triggers[code]) for code in codes}
+
+    mean = (volts[TOP_CODE] - volts[0]) / TOP_CODE
+    if mean <= 0:
+        raise measure.MeasurementError(f"the trigger does not rise with the code: {mean * 1000:.3f} mV a step")
+    steps = [volts[code + 1] - volts[code] for code in codes if code + 1 in volts]
+    if not steps:
+        raise measure.MeasurementError(f"no two neighbouring codes among {codes}")
+    return mean, max(abs(step - mean) for step in steps) / mean * 100
+
+
+def step_figures(sweeps):
+    """Largest mean step of the four, in mV, and the largest single-step deviation of the four, in percent."""
+    steps = [trim_step(sweep) for sweep in each_detector(sweeps)]
+    return {"lsb_mv": largest(mean for mean, _ in steps) * 1000,
+            "step_spread_pct": largest(spread for _, spread in steps)}
+
+
 def figures(trimmed, untrimmed):
-    """The bench's figures in mV: each trigger's error after trim, and the worst error at mid-scale."""
-    error = {t: (trimmed[t] - t / 1000) * 1000 for t in TRIGGERS}
+    """The bench's figures in mV: each trigger's error after trim, the worst of them, and the worst at mid-scale."""
+    error = errors_mv(trimmed)
     results = {f"err{t}_mv": error[t] for t in TRIGGERS}
-    results["untrimmed_mv"] = max(abs(untrimmed[t] - t / 1000) * 1000 for t in TRIGGERS)
+    results["err_worst_mv"] = signed_worst(error.values())
+    results["untrimmed_mv"] = largest(abs(value) for value in errors_mv(untrimmed).values())
     return results
+
+
+def slowest_decision(times):
+    """The longest of the four decision times in s, or None if any detector did not decide."""
+    values = each_detector(times)
+    if any(value is None for value in values):
+        return None
+    return largest(values)
+
+
+def drift_figures(found, temperatures):
+    """Worst error at each temperature, and over all of them (drift_err_mv), in mV.
+
+    found maps temperatures in C to {trigger: volts} measured with one set of codes.
+    """
+    if not temperatures or not set(temperatures) <= set(found):
+        raise measure.MeasurementError(f"need triggers at {temperatures}, got {sorted(found)}")
+    worst = {celsius: worst_error(found[celsius]) for celsius in temperatures}
+    results = {f"err_{celsius:g}c_mv": value for celsius, value in worst.items()}
+    results["drift_err_mv"] = signed_worst(worst.values())
+    return results
+
+
+def check_moved(cold, hot, least):
+    """Raise unless some trigger differs by more than least between two temperatures.
+
+    Triggers that stay exactly put mean that the temperature change did not reach the models.
+    """
+    moves = [abs(finite(b) - finite(a)) for a, b in zip(each_detector(cold), each_detector(hot))]
+    if max(moves) <= least:
+        raise measure.MeasurementError(
+            f"no trigger moved by more than {least * 1000:g} mV between the temperatures")
+    return max(moves)
 
 
 def search_codes(workdir, name="trim_search"):

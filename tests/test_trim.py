@@ -70,10 +70,77 @@ def test_trigger_outside_the_span_fails():
         FakeBench({310: 0.3300}).trigger(310, trim.NEAR, 0.1e-3)
 
 
-def test_one_wrong_reading_fails():
+class SweptFakeBench(FakeBench):
+    """A rising sweep that finds the trigger, or one whose readings are garbled too."""
+
+    def __init__(self, trips, wrong=None, garbled=False):
+        super().__init__(trips, wrong)
+        self.garbled = garbled
+        self.sweeps = []
+
+    def swept_trigger(self, trigger, low, high, resolution):
+        self.sweeps.append((low, high))
+        if self.garbled:
+            raise measure.MeasurementError("expected one rise through 0.65, found 2 and 1 fall")
+        return self.trips[trigger]
+
+
+def test_one_wrong_reading_is_swept_again():
     for wrong in range(3, 8):
+        bench = SweptFakeBench({370: 0.3712}, wrong)
+        assert bench.trigger(370, trim.WIDE, 0.05e-3) == 0.3712
+        low, high = bench.sweeps[0]
+        assert low * trim.TAP_FRACTION[370] < 0.3712 - trim.CONFIRM < 0.3712 + trim.CONFIRM < high * trim.TAP_FRACTION[370]
         with pytest.raises(measure.MeasurementError):
-            FakeBench({370: 0.3712}, wrong).trigger(370, trim.WIDE, 0.05e-3)
+            SweptFakeBench({370: 0.3712}, wrong, garbled=True).trigger(370, trim.WIDE, 0.05e-3)
+
+
+def test_readings_that_agree_need_no_sweep():
+    bench = SweptFakeBench({370: 0.3712})
+    bench.trigger(370, trim.WIDE, 0.05e-3)
+    assert bench.sweeps == []
+
+
+STEPS = np.arange(0.2900, 0.3100, 0.0001)
+
+
+def test_first_rise_passes_over_a_later_low_point():
+    outputs = np.where(STEPS > 0.29745, 1.3, 0.0)
+    outputs[np.argmin(abs(STEPS - 0.3025))] = 0.0
+    trip, later = trim.first_rise(STEPS, outputs, 0.65, 1e-3)
+    assert trip == pytest.approx(0.29745, abs=0.06e-3)
+    assert later == 1
+
+
+@pytest.mark.parametrize("outputs", [
+    np.where((STEPS > 0.29745) & (abs(STEPS - 0.2980) > 0.00005), 1.3, 0.0),
+    np.where(STEPS > 0.2999, 0.0, 1.3),
+    np.full(len(STEPS), 1.3),
+    np.zeros(len(STEPS)),
+    np.where(STEPS > 0.3095, 1.3, 0.0),
+    np.where(STEPS > 0.29745, np.nan, 0.0),
+])
+def test_first_rise_that_does_not_hold_fails(outputs):
+    with pytest.raises(measure.MeasurementError):
+        trim.first_rise(STEPS, outputs, 0.65, 1e-3)
+
+
+TRIP = """* ideal LD420 behind its tap
+vhostref vhost 0 0.5
+r1 vhost tap420 16k
+r2 tap420 0 84k
+bwr3 wr3 0 v=0.65*(1+tanh((v(tap420)-0.4)*2000))
+.end
+"""
+
+
+def test_rising_sweep_reads_the_trigger(tmp_path):
+    bench = trim.TrimBench.__new__(trim.TrimBench)
+    bench.vaux = 1.3
+    with trim.Session(TRIP, tmp_path, "trip") as bench.session:
+        assert bench.swept_trigger(420, 0.45, 0.50, 0.1e-3) == pytest.approx(0.4, abs=0.01e-3)
+        with pytest.raises(measure.MeasurementError):
+            bench.swept_trigger(420, 0.40, 0.45, 0.1e-3)
 
 
 RC = """* rc
@@ -108,3 +175,176 @@ def test_the_trim_deck_takes_gmin_from_the_corner_header(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert trim.bench_deck(0.5).count("gmin=") == 1
+
+
+# worst of four
+
+def by_trigger(values):
+    return dict(zip(trim.TRIGGERS, values))
+
+
+@pytest.mark.parametrize("values", [[3.0, -7.0, 5.0, 1.0], [-7.0, 3.0, 5.0, 1.0], [5.0, 1.0, 3.0, -7.0]])
+def test_signed_worst_keeps_the_sign_of_the_largest_magnitude(values):
+    assert trim.signed_worst(values) == -7.0
+    assert trim.signed_worst([-value for value in values]) == 7.0
+
+
+def test_signed_worst_takes_the_positive_of_a_tie():
+    assert trim.signed_worst([-4.0, 4.0]) == trim.signed_worst([4.0, -4.0]) == 4.0
+
+
+@pytest.mark.parametrize("values", [[3.0, 9.0, 5.0, 1.0], [9.0, 3.0, 5.0, 1.0], [1.0, 5.0, 3.0, 9.0]])
+def test_largest_in_any_order(values):
+    assert trim.largest(values) == 9.0
+
+
+def test_worst_error_in_millivolts_with_its_sign():
+    triggers = by_trigger([0.2531, 0.3032, 0.3712, 0.4225])
+    assert trim.worst_error(triggers) == pytest.approx(-6.8)
+    triggers[420] = 0.4290
+    assert trim.worst_error(triggers) == pytest.approx(9.0)
+
+
+def test_trim_figures_carry_the_worst_error():
+    trimmed = by_trigger([0.2521, 0.3080, 0.3655, 0.4230])
+    untrimmed = by_trigger([0.2300, 0.3400, 0.3650, 0.4200])
+    assert trim.figures(trimmed, untrimmed)["err_worst_mv"] == pytest.approx(-4.5)
+    trimmed[250], trimmed[370] = 0.3655 - 0.120, 0.2521 + 0.120
+    assert trim.figures(trimmed, untrimmed)["err_worst_mv"] == pytest.approx(-4.5)
+
+
+@pytest.mark.parametrize("values", [
+    {250: 1.0, 310: 2.0, 370: 3.0},
+    {250: 1.0, 310: 2.0, 370: 3.0, 420: 4.0, 480: 5.0},
+    {250: 1.0, 310: 2.0, 370: 3.0, 420: float("nan")},
+    {250: 1.0, 310: 2.0, 370: 3.0, 420: None},
+    {250: 1.0, 310: 2.0, 370: 3.0, 420: "4.0"},
+    {250: 1.0, 310: 2.0, 370: 3.0, 420: True},
+    [1.0, 2.0, 3.0, 4.0],
+    {},
+])
+def test_missing_or_garbled_detectors_fail(values):
+    with pytest.raises(measure.MeasurementError):
+        trim.worst_error(values)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("inf")], [1.0, None], ["1.0"]])
+def test_worst_of_garbled_values_fails(values):
+    with pytest.raises(measure.MeasurementError):
+        trim.signed_worst(values)
+    with pytest.raises(measure.MeasurementError):
+        trim.largest(values)
+
+
+# trim step
+
+def ladder(start, steps):
+    """Triggers from code 0 up, each the last plus its step."""
+    triggers = {0: start}
+    for code, step in enumerate(steps, 1):
+        triggers[code] = triggers[code - 1] + step
+    return triggers
+
+
+def test_even_steps_have_no_spread():
+    mean, spread = trim.trim_step(ladder(0.19, [0.008] * 15))
+    assert mean == pytest.approx(0.008)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_spread_in_percent_of_the_mean():
+    steps = [0.008] * 15
+    steps[7], steps[10] = 0.012, 0.004
+    mean, spread = trim.trim_step(ladder(0.19, steps))
+    assert mean == pytest.approx(0.008)
+    assert spread == pytest.approx(50.0)
+    steps[7], steps[10] = 0.004, 0.012
+    assert trim.trim_step(ladder(0.19, steps))[1] == pytest.approx(50.0)
+
+
+def test_step_from_the_measured_codes_alone():
+    triggers = ladder(0.19, [0.008] * 7 + [0.010] + [0.008] * 7)
+    measured = {code: triggers[code] for code in trim.STEP_CODES}
+    mean, spread = trim.trim_step(measured)
+    assert mean == pytest.approx(0.122 / 15)
+    assert spread == pytest.approx((0.010 - 0.122 / 15) / (0.122 / 15) * 100)
+
+
+def test_step_figures_take_the_worst_detector_in_any_order():
+    narrow, wide = ladder(0.19, [0.006] * 15), ladder(0.25, [0.010] * 14 + [0.014])
+    for order in ([narrow, wide, narrow, narrow], [wide, narrow, narrow, narrow], [narrow, narrow, narrow, wide]):
+        found = trim.step_figures(by_trigger(order))
+        assert found["lsb_mv"] == pytest.approx(154 / 15)
+        assert found["step_spread_pct"] == pytest.approx((14 - 154 / 15) / (154 / 15) * 100)
+
+
+@pytest.mark.parametrize("triggers", [
+    {0: 0.19, 1: 0.198},
+    {1: 0.198, 15: 0.31},
+    {0: 0.31, 1: 0.302, 15: 0.19},
+    {0: 0.19, 15: 0.31},
+    {0: 0.19, 1: float("nan"), 15: 0.31},
+    {0: 0.19, 1: 0.198, 15: 0.31, 16: 0.318},
+    {0: 0.19, "1": 0.198, 15: 0.31},
+    [0.19, 0.198, 0.31],
+    {},
+])
+def test_missing_or_garbled_steps_fail(triggers):
+    with pytest.raises(measure.MeasurementError):
+        trim.trim_step(triggers)
+
+
+def test_step_figures_need_all_four_detectors():
+    with pytest.raises(measure.MeasurementError):
+        trim.step_figures({250: ladder(0.19, [0.008] * 15)})
+
+
+# drift
+
+def test_drift_takes_the_worst_over_both_temperatures():
+    cold = by_trigger([0.2531, 0.3132, 0.3712, 0.4195])
+    hot = by_trigger([0.2578, 0.3120, 0.3690, 0.4170])
+    found = trim.drift_figures({0: cold, 27: by_trigger([0.25] * 4), 70: hot}, (0, 70))
+    assert found["err_0c_mv"] == pytest.approx(3.2)
+    assert found["err_70c_mv"] == pytest.approx(7.8)
+    assert found["drift_err_mv"] == pytest.approx(7.8)
+    found = trim.drift_figures({0: hot, 70: cold}, (0, 70))
+    assert found["err_0c_mv"] == pytest.approx(7.8)
+    assert found["drift_err_mv"] == pytest.approx(7.8)
+    hot[370] = 0.3609
+    assert trim.drift_figures({0: cold, 70: hot}, (0, 70))["drift_err_mv"] == pytest.approx(-9.1)
+    assert trim.drift_figures({0: hot, 70: cold}, (0, 70))["drift_err_mv"] == pytest.approx(-9.1)
+
+
+def test_drift_needs_every_temperature():
+    with pytest.raises(measure.MeasurementError):
+        trim.drift_figures({0: by_trigger([0.25, 0.31, 0.37, 0.42])}, (0, 70))
+
+
+def test_a_temperature_that_moves_nothing_fails():
+    cold = by_trigger([0.2531, 0.3132, 0.3712, 0.4195])
+    assert trim.check_moved(cold, {**cold, 310: 0.3140}, 0.25e-3) == pytest.approx(0.8e-3)
+    with pytest.raises(measure.MeasurementError):
+        trim.check_moved(cold, dict(cold), 0.25e-3)
+
+
+@pytest.mark.parametrize("times", [
+    {250: 0.02, 310: 0.45, 370: 0.1, 420: 0.05},
+    {250: 0.45, 310: 0.02, 370: 0.05, 420: 0.1},
+])
+def test_slowest_decision_is_the_longest_in_either_order(times):
+    assert trim.slowest_decision(times) == pytest.approx(0.45)
+
+
+def test_a_detector_that_did_not_decide_gives_no_time():
+    assert trim.slowest_decision({250: 0.02, 310: None, 370: 0.1, 420: 0.05}) is None
+
+
+@pytest.mark.parametrize("times", [
+    {250: 0.02, 310: 0.45, 370: 0.1},
+    {250: 0.02, 310: float("nan"), 370: 0.1, 420: 0.05},
+    [0.02, 0.45, 0.1, 0.05],
+])
+def test_missing_or_garbled_decision_times_fail(times):
+    with pytest.raises(measure.MeasurementError):
+        trim.slowest_decision(times)

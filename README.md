@@ -34,6 +34,41 @@ stops in bursts while VPD is under a trip near the photodiode's maximum-power po
 detector bank holds its outputs low until the main enable (its READY input), and the aux
 pump's output switch is off while STOP is high.
 
+## Detector bank
+
+Each of the four detectors compares an nfet_01v8 stack on its input (an input device over a
+diode of the same size) with an nfet_01v8_lvt reference held at zero gate-source voltage. A
+pfet_01v8 mirror copies the reference current onto the comparison node x, and the detector
+trips where the stack carries as much. The trigger is therefore set by the threshold
+difference between the two device flavours and by the stack's size against the reference,
+and only the stack differs from one detector to the next:
+
+| Detector | Trigger | Input and diode |
+|---|---|---|
+| LD250 | 0.25 V | 7 fingers of 4/1 each |
+| LD310 | 0.31 V | 4 fingers of 3.6/1 each |
+| LD370 | 0.37 V | 2 fingers of 3.3/1 each |
+| LD420 | 0.42 V | 1 finger of 3.4/1 each |
+
+Both branches have an nfet_01v8_lvt cascode with its gate on the input, so the trigger does not
+move with VAUX. The 4-bit trim scales currents by factors whose logarithms are binary
+weighted, each bit on its own device: bits 0 and 2 add reference legs, bit 1 takes legs out
+of the mirror's input side and bit 3 adds legs to its output side. A half-LSB reference leg is
+off only during the search. One more input unit while WR is high gives a few mV of hysteresis
+in operation. The outputs pass a starved stage and two inverters. While READY is low, x is held
+at VAUX and the starved stage's output is pulled low, so every WR output is low. READY is the
+main enable in the core, and the trim search strobes it low before each decision.
+
+Every device is built from unit fingers, written in the schematic as the finger with m, because
+the kit models a device with nf fingers differently from the separate fingers that the
+extraction finds. The leaves detector_bank, detector_channel and code_latch are drawn by
+`xschem/draw/gen.py` from the sizes in `xschem/draw/sizes.spice`, and `layout/detector_bank.tcl`
+draws the bank in Magic: interdigitated rows for the mirror and for the reference legs, dummies
+at the row ends, guard rings, and every net on its own straight track. Every bench that uses the
+bank runs on its extraction (capacitance only).
+
+![Detector bank layout](layout/detector_bank.png)
+
 ## Results
 
 Every figure below is from the schematic (the xschem leaves netlisted with their junction
@@ -75,14 +110,14 @@ yet, are listed with their figure or reason in `signoff/pending`, which CI print
 
 ## Running it
 
-The machine needs ngspice 45, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 and the
-`signoff` command, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, the sky130A PDK under
+`$PDK_ROOT`, Python 3 and the `signoff` command, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
 `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
 ```
 make efficiency     # the harvester at typical: trim search, then 1 uW into 1.2 V
-make check          # unit tests, then signoff run on signoff/hiplux.toml (what .ci/run calls)
+make check          # unit tests, the layout, then signoff run on both configurations (what .ci/run calls)
 ```
 
 Both install the Python packages in `requirements.txt` first. `.ci/run` installs what is
@@ -102,7 +137,8 @@ sign-off run named under Results.
 | coldstart | command | photodiode sized by open-circuit voltage, dim VL by DC sweep, harvester from 0 V until ABOVE_VH with VAUX at the dim VL, or 30 ms | 9 | 2.4 to 13.2 |
 | auxstart | command | aux converter with the always-on blocks and control as load, from 0 V until VH or 30 ms | 3 | 1.2 to 10.1 |
 | auxmax | command | harvester at 10 uW through the first VH crossing and the first bright aux cycle | 3 | 2.3 to 16.0 |
-| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection | 48 | 0.5 to 1.6 |
+| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection, and the triggers at codes 0, 1, 7, 8, 14 and 15 for the trim step | 48 | 0.5 to 1.6 |
+| trim_drift | command | SAR search at 27 C, then each trigger with those codes at 27, 0 and 70 C, VAUX 1.3 V, tt only | 1 | not in that run |
 | alwayson | deck | always-on blocks and control at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 2 | 0.2 |
 | latch | deck + post | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.1 |
 | vlvh_levels | deck + post | DC sweeps of vlvh_detector up and down, dim then bright | 3 | 0.4 to 0.5 |
@@ -114,6 +150,23 @@ end in that run, so on a loaded machine they are about its CPU minutes. The whol
 took 30.4 minutes on eight cores; the longest single runs are the efficiency run at ss_cold
 (21.6 minutes), the aux-rail run at ss_cold (16.0 minutes) and the 30 ms cold start at ff_hot
 that does not reach VH (13.2 minutes).
+
+The trim bench also prints the worst trimmed error with its sign (err_worst_mv), the largest
+mean trim step of the four detectors (lsb_mv) and the largest deviation of a single step from
+its detector's mean (step_spread_pct). Only the steps 0 to 1, 7 to 8 and 14 to 15 are measured,
+because all 16 codes would take 64 bisections a run. The minutes above predate these figures.
+With them, one run at tt took 5.6 minutes instead of 1.0 on a shared machine.
+
+The trim_drift bench searches once at 27 C and then measures the triggers with those codes at
+27, 0 and 70 C in the same ngspice process, VAUX at 1.3 V. The temperature is changed with
+`option temp`, and the run fails unless ngspice reports the new temperature and some trigger
+moves by more than 0.25 mV between 0 and 70 C. Its figure drift_err_mv is the error of largest
+magnitude over both temperatures, with its sign.
+
+At 0 C an operating point near the trip can land on a second DC solution of a detector, a
+low output some mV above its trigger that a transient leaves within a second. Where a
+bisection's readings disagree, the trigger is therefore read again as the first rise of a
+DC sweep from below, which must hold for 1 mV.
 
 benches/vlvh.sp is a block bench of the rail detectors alone, run by hand; its 0.5 mV/us
 sweep outruns the detectors, so it reads their delay rather than their levels.
@@ -159,7 +212,8 @@ always-on draw and standby) and stand there too.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | one schematic per leaf block |
+| `xschem/` | one schematic per leaf block; the detector bank's leaves and cal_divider are drawn by `xschem/draw/gen.py` from `xschem/draw/sizes.spice` (`make schematics`) |
+| `layout/` | the Magic script that draws the detector bank (`make layout`), and its picture (`make picture`) |
 | `spice/hiplux_core.spice` | the core above the leaves, with CIN, the VAUX reservoir and wire loads |
 | `benches/` | ngspice decks and the command benches, and the bench photodiode |
 | `hiplux/` | measurement code of the command benches |
