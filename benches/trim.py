@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trigger error after the calibration search and at mid-scale, at this corner's VAUX; with --steps, the trim step too."""
+"""Trigger error after the calibration search and at mid-scale, at this corner's VAUX; with --steps, the trim step and decision time too."""
 
 import os
 import sys
@@ -14,9 +14,11 @@ from hiplux.harvester import MID_CODE, TRIGGERS  # noqa: E402
 def main():
     # the step codes take 24 more bisections, so the sampled runs leave them out
     steps = "--steps" in sys.argv[1:]
+    # the drawn bank's own configuration has no cal_divider, so plain bench dividers make its taps
+    divider = "--taps" not in sys.argv[1:]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vaux = float(os.environ["SIGNOFF_VAUX"])
-    with trim.TrimBench(workdir) as bench:
+    with trim.TrimBench(workdir, divider=divider) as bench:
         codes = bench.search()
         trimmed = bench.triggers(codes, vaux, span=trim.NEAR)
         untrimmed = bench.triggers({t: MID_CODE for t in TRIGGERS}, vaux, resolution=0.2e-3)

@@ -19,6 +19,8 @@ from hiplux.harvester import MID_CODE, TRIGGERS
 TAP_FRACTION = {250: 0.50, 310: 0.62, 370: 0.74, 420: 0.84}
 CAL_VAUX = 1.3
 HOST_RESISTANCE = 10e3
+# each bench divider that stands in for cal_divider in the bank's own bench, about its 5 MOhm
+BENCH_DIVIDER = 5e6
 WIDTH = 4
 # Each decision waits this long after its strobe. At ss and 0 C the extracted bank takes about
 # 0.45 s to carry a detector across on 5 mV of overdrive, so 1 s decides about 2.5 mV; a
@@ -32,6 +34,8 @@ DECISION_LIMIT = 2.0
 NEAR, WIDE = 0.014, 0.09
 CONFIRM = 1e-3
 SWEEP_MARGIN = 3e-3
+# widest band over which a swept detector may flip before it stays high (seen: 1.4 mV at ss_cold)
+FLIP_BAND = 2e-3
 TOP_CODE = 2**WIDTH - 1
 
 # Trim step: both end codes, then the steps 0->1, 7->8 and 14->15 alone. All 16 codes would
@@ -58,6 +62,10 @@ BANK_PINS = ("vpd tap250 tap310 tap370 tap420 cal_sel half load "
 
 class OutOfRange(ngspice.SimulationError):
     pass
+
+
+class NotInSweep(measure.MeasurementError):
+    """A sweep that starts above the trip or never reaches it."""
 
 
 class Session:
@@ -134,7 +142,13 @@ class Session:
         self.close()
 
 
-def bench_deck(vhost):
+def bench_deck(vhost, divider=True):
+    """The trim deck. Without the divider, four bench dividers of plain resistors make the taps."""
+    if divider:
+        taps = "xdivider vhost tap250 tap310 tap370 tap420 div_en vaux 0 cal_divider"
+    else:
+        taps = "\n".join(f"rtop{t} vhost tap{t} {BENCH_DIVIDER * (1 - f):.6g}\nrbottom{t} tap{t} 0 {BENCH_DIVIDER * f:.6g}"
+                         for t, f in TAP_FRACTION.items())
     drivers = "\n".join(f"v{name} {name}_drv 0 0\nr{name} {name}_drv {name} 10k" for name in CONTROLS)
     loads = "\n".join(
         f"xloadp{k} wrb{k} wr{k} vaux vaux sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
@@ -145,7 +159,7 @@ def bench_deck(vhost):
 vaux vaux 0 {CAL_VAUX}
 vhostref host 0 {vhost}
 rhost host vhost {HOST_RESISTANCE:g}
-xdivider vhost tap250 tap310 tap370 tap420 div_en vaux 0 cal_divider
+{taps}
 vpdsrc pdsrc 0 0.3
 rpd pdsrc vpd 100k
 xbank {BANK_PINS} detector_bank
@@ -162,9 +176,9 @@ xbank {BANK_PINS} detector_bank
 class TrimBench:
     """The bank behind its divider in one ngspice process: search first, then measure."""
 
-    def __init__(self, workdir, name="trim", vhost=None):
+    def __init__(self, workdir, name="trim", vhost=None, divider=True):
         vhost = float(os.environ["SIGNOFF_VHOST"]) if vhost is None else vhost
-        self.session = Session(bench_deck(vhost), workdir, name)
+        self.session = Session(bench_deck(vhost, divider), workdir, name)
         self.vaux = CAL_VAUX
         self.levels = {name: 0.0 for name in CONTROLS}
 
@@ -264,8 +278,12 @@ class TrimBench:
         path = f"sweep{trigger}.txt"
         self.session.command(f"dc vhostref {low:.7g} {high:.7g} {resolution / fraction:.7g}",
                              f"wrdata {path} v(tap{trigger}) v(wr{TRIGGERS.index(trigger)})")
-        _, columns = measure.load_columns(self.session.workdir / path, ["tap", "wr"])
-        trip, later = first_rise(columns["tap"], columns["wr"], self.vaux / 2, CONFIRM)
+        scale, columns = measure.load_columns(self.session.workdir / path, ["tap", "wr"])
+        # The tap follows the swept source exactly in proportion, but each point carries the
+        # solver's tolerance (about 0.1 mV at ss_cold), which the sweep's own step can exceed.
+        # A straight-line fit keeps the tap's true level and drops that noise.
+        tap = np.polyval(np.polyfit(scale, columns["tap"], 1), scale)
+        trip, later = first_rise(tap, columns["wr"], self.vaux / 2, CONFIRM, FLIP_BAND)
         if later:
             print(f"LD{trigger}: the sweep falls back {later} time{'s' * (later > 1)} further above the trip, "
                   "taken as solutions that a rising input never reaches", file=sys.stderr)
@@ -360,27 +378,40 @@ def trip_point(inputs, outputs, level, edge="rise"):
     return float(wanted[0])
 
 
-def first_rise(inputs, outputs, level, hold):
-    """Input at the first rise of a swept output through level, and the number of later falls.
 
-    The output must start below level and stay above it for hold after the rise. At 0 C a
-    sweep point that does not converge from the last is solved afresh, and can land on a low
-    solution 5 to 9 mV above the trip. A transient held 2 to 4 mV above the trip goes high
-    within 0.6 s (tt, extracted bank), so such later falls are counted, not judged.
+def first_rise(inputs, outputs, level, hold, band=None):
+    """Input at which a swept output rises through level for good, and the number of later falls.
+
+    The output must start below level. Near the trip the DC solution can flip between high
+    and low over a fraction of a mV at ss_cold, where the comparison node balances pA; the
+    trip is then read at the middle of that band, which must be no wider than band (by default
+    hold), from the first rise to the first rise that stays above level for hold. At 0 C a sweep point that
+    does not converge from the last is solved afresh, and can land on a low solution 5 to 9 mV
+    above the trip. A transient held 2 to 4 mV above the trip goes high within 0.6 s (tt,
+    extracted bank), so such later falls are counted, not judged.
     """
     inputs, outputs = measure.sweep(inputs, outputs)
     if np.any(np.diff(inputs) <= 0):
         raise measure.MeasurementError("the sweep inputs do not rise")
     if outputs[0] >= level:
-        raise measure.MeasurementError("the sweep starts above the level")
+        raise NotInSweep("the sweep starts above the level")
     rises = measure.crossings(inputs, outputs, level, "rise")
     if not len(rises):
-        raise measure.MeasurementError(f"no rise through {level}")
-    trip = rises[0]
-    held = (inputs > trip) & (inputs <= trip + hold)
-    if inputs[-1] < trip + hold or np.any(outputs[held] <= level):
-        raise measure.MeasurementError(f"the output does not stay above {level} for {hold:g} after its rise")
-    return float(trip), len(measure.crossings(inputs, outputs, level, "fall"))
+        raise NotInSweep(f"no rise through {level}")
+
+    def holds(rise):
+        held = (inputs > rise) & (inputs <= rise + hold)
+        return inputs[-1] >= rise + hold and not np.any(outputs[held] <= level)
+
+    settled = next((rise for rise in rises if holds(rise)), None)
+    if settled is None:
+        raise measure.MeasurementError(f"the output does not stay above {level} for {hold:g} after any rise")
+    band = hold if band is None else band
+    if settled - rises[0] > band:
+        raise measure.MeasurementError(
+            f"the output flips over {(settled - rises[0]) * 1000:.2f} mV before it stays high, more than {band:g}")
+    falls = measure.crossings(inputs, outputs, level, "fall")
+    return float((rises[0] + settled) / 2), int(np.sum(falls > settled))
 
 
 def finite(value):

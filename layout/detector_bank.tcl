@@ -30,7 +30,7 @@ set device_table {
         Mp3   pfet      20    4     10  x         a         m3
         Msp3  pfet      0.42  1     1   m3        qb3       VAUX
         Mci   nfet_lvt  16    0.5   4   x         VIN       N
-        Mhy   nfet      4     1     1   N         VIN       hy
+        Mhy   nfet      0.42  1     1   N         VIN       hy
         Msy   nfet      0.42  1     1   hy        WR        hz
         Msc   nfet      0.42  1     1   hz        CAL_SELB  S
         Mhold pfet      0.42  1     1   x         READY     VAUX

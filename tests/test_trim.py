@@ -3,6 +3,7 @@ import pytest
 
 from hiplux import measure, ngspice, trim
 
+
 RISING = ([0.20, 0.21, 0.22, 0.23], [0.0, 0.0, 1.3, 1.3])
 
 
@@ -112,8 +113,21 @@ def test_first_rise_passes_over_a_later_low_point():
     assert later == 1
 
 
+def test_a_flip_band_wider_than_hold_passes_within_band():
+    outputs = np.where((STEPS > 0.29745) & ((STEPS < 0.2980) | (STEPS > 0.2986)), 1.3, 0.0)
+    trip, _ = trim.first_rise(STEPS, outputs, 0.65, 1e-3, band=2e-3)
+    assert trip == pytest.approx((0.29745 + 0.29865) / 2, abs=0.06e-3)
+
+
+def test_a_narrow_flip_band_is_read_at_its_middle():
+    outputs = np.where((STEPS > 0.29745) & (abs(STEPS - 0.2980) > 0.00005), 1.3, 0.0)
+    trip, later = trim.first_rise(STEPS, outputs, 0.65, 1e-3)
+    assert trip == pytest.approx((0.29745 + 0.29805) / 2, abs=0.06e-3)
+    assert later == 0
+
+
 @pytest.mark.parametrize("outputs", [
-    np.where((STEPS > 0.29745) & (abs(STEPS - 0.2980) > 0.00005), 1.3, 0.0),
+    np.where((STEPS > 0.29745) & ((STEPS < 0.2980) | (STEPS > 0.2986)), 1.3, 0.0),
     np.where(STEPS > 0.2999, 0.0, 1.3),
     np.full(len(STEPS), 1.3),
     np.zeros(len(STEPS)),
@@ -175,6 +189,21 @@ def test_the_trim_deck_takes_gmin_from_the_corner_header(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert trim.bench_deck(0.5).count("gmin=") == 1
+
+
+
+def test_bench_dividers_stand_in_for_cal_divider(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text(".option seed=1 gmin=1e-15\n")
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert "cal_divider" in trim.bench_deck(0.5)
+    deck = trim.bench_deck(0.5, divider=False)
+    assert "cal_divider" not in deck
+    resistors = {line.split()[0]: float(line.split()[3]) for line in deck.splitlines() if line.startswith("r") and "tap" in line}
+    for t, fraction in trim.TAP_FRACTION.items():
+        top, bottom = resistors[f"rtop{t}"], resistors[f"rbottom{t}"]
+        assert bottom / (top + bottom) == pytest.approx(fraction)
 
 
 # worst of four

@@ -219,7 +219,7 @@ def detector_channel(latch_pins):
     w, l, nf = size('Mci')
     s.text(1040, -120, f'{nf} x W={float(w)/int(nf):g} L={l} lvt\ninput cascode', 0.2)
     w, l, nf = size('Mhy')
-    s.text(1320, 60, f'W={w} L={l}: one more input unit while WR is high,\nswitched out during the search', 0.25)
+    s.text(1320, 60, f'W={w} L={l}: a narrow extra input while WR is high, a few mV\nof hysteresis for LD420 and less below; off during the search', 0.25)
 
     # output stages
     p2 = fet(s, 'pfet', 'Mp2', 1640, -150, 'y', 'x', 'VAUX')
@@ -397,8 +397,8 @@ def detector_bank(channel_pins):
             flavor = ' lvt' if model.endswith('lvt') else ''
             parts.append(f'{"input" if d == f"n{level}" else "diode"} {nf} x W={float(w)/int(nf):g} L={l}{flavor}')
         s.text(sx + 100, cy - 40, f'sized for the {level} mV trip\n' + '\n'.join(parts), 0.25)
-    s.text(700, -120, 'level stacks: the width sets the input current at the trip level,\n'
-           'and each added diode lifts the trip voltage', 0.3)
+    s.text(700, -120, 'level stacks: the narrower the stack, the more gate drive it needs\n'
+           'to carry the mirrored reference, so the higher its trip', 0.3)
     write('detector_bank', s)
 
 

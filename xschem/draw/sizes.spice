@@ -1,7 +1,5 @@
-* Provisional netlist of the redesigned detector bank (sizes provisional: nf counts will be tuned).
-* Hierarchy: detector_bank (top) -> 4 x detector_channel, 4 level stacks drawn at the top,
-*            16 x code_latch (4 inside each channel), shared inverters at the top.
-* W is the total width, nf the number of unit fingers (finger width W/nf).
+* Detector bank sizes and connections, read by gen.py to draw the schematics
+* W is the total width of nf unit fingers; gen.py writes each device as its finger with m=nf
 
 .subckt code_latch D LOAD LOADB Q QB VAUX VSS
 * transparent while LOAD is high; a weak long-channel inverter holds Q while LOAD is low
@@ -37,7 +35,7 @@ XMsp3 m3 qb3 VAUX VAUX sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1
 * input cascode onto the comparison node x
 XMci x VIN N VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4
 * hysteresis: one more input unit while WR is high, off during the search
-XMhy N VIN hy VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1
+XMhy N VIN hy VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XMsy hy WR hz VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 XMsc hz CAL_SELB S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 * x held at VAUX until READY

@@ -54,8 +54,8 @@ Both branches have an nfet_01v8_lvt cascode with its gate on the input, so the t
 move with VAUX. The 4-bit trim scales currents by factors whose logarithms are binary
 weighted, each bit on its own device: bits 0 and 2 add reference legs, bit 1 takes legs out
 of the mirror's input side and bit 3 adds legs to its output side. A half-LSB reference leg is
-off only during the search. One more input unit while WR is high gives a few mV of hysteresis
-in operation. The outputs pass a starved stage and two inverters. While READY is low, x is held
+off only during the search. A narrow extra input device, switched in while WR is high, gives a
+few mV of hysteresis in operation (most for LD420, whose stack is the narrowest). The outputs pass a starved stage and two inverters. While READY is low, x is held
 at VAUX and the starved stage's output is pulled low, so every WR output is low. READY is the
 main enable in the core, and the trim search strobes it low before each decision.
 
