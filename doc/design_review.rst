@@ -237,8 +237,11 @@ redesign took up.
      - The trim LSB was 9.6 to 9.9 mV at ff_hot.
      - margin of trigger rows
      - Four multiplicative legs (bits 0 and 2 on the reference, bit 1 on the mirror's
-       input side, bit 3 on its output side) give 8.7 mV at tt. The corner spread of the
-       two-device stacks needs about that LSB to stay inside 16 codes, so the 7 mV goal is
+       input side, bit 3 on its output side). The extracted bank's LSB is 8.4 mV at tt,
+       7.7 mV at ss_cold and 9.7 mV at ff_hot, and one step is up to 37% off the mean (trim
+       bench of signoff/detector_bank.toml, nominal sample, run by hand on the working tree
+       before the sign-off run). The corner spread of the two-device stacks, up to about
+       60 mV either side of tt, needs that LSB to stay inside 16 codes, so the 7 mV goal is
        not met.
      - ``trim`` prints ``lsb_mv``, ``step_spread_pct`` and the untrimmed error
        (``detector_trim_step`` on the pending list).

@@ -71,13 +71,30 @@ bank runs on its extraction (capacitance only).
 
 ## Results
 
-Every figure below is from the schematic (the xschem leaves netlisted with their junction
-areas and estimated wire loads), never from an extracted layout, because nothing is drawn yet.
-They come from `signoff run signoff/hiplux.toml` in a fresh clone of commit a40921e, run as
-`.ci/run` with an empty HOME on eight cores (30.4 minutes wall, verdict SIGNOFF OPEN); the commits
-after it change only documents, unit tests and the form of the photodiode sizing code, whose
-generated decks are unchanged. Rows marked (own) are the project's own; the others are the
-specification's. A full run leaves every figure in build/signoff/hiplux/spec/table.md.
+The detector bank has been redesigned and drawn since the last complete sign-off run. The
+sign-off run of e6ba49c (`.ci/run` in a fresh clone, eight cores, every bench on the extracted
+bank) misses the trimmed trigger rows: at tt one sample of 16 gives -10.8 mV (LD370), and at
+ss_cold the errors lean low, down to -10.1 mV. The cause and the next steps are in
+doc/failures/detector-trim-margin.md. The drawn bank itself passes DRC in KLayout and Magic and
+LVS, and measures 32,990 um2 (run by hand on e6ba49c).
+
+Bank figures on the extracted layout, nominal sample, from the trim bench of
+signoff/detector_bank.toml and trim_drift, run by hand on the working tree just before e6ba49c
+(the strobe then held x only, and the hysteresis unit was 4/1):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Worst trimmed error (trim.err_worst_mv), limit 10 mV | -3.5 mV | the search then ran to code 15 (fixed in e6ba49c) | -4.5 mV |
+| Untrimmed error at mid-scale (trim.untrimmed_mv) | 6.1 mV | 42.5 mV | 69.2 mV |
+| Mean trim step (trim.lsb_mv) | 8.4 mV | 7.7 mV | 9.7 mV |
+| Largest single-step deviation (trim.step_spread_pct) | 37% | 38% | 37% |
+| Decision at 5 mV of overdrive after the strobe | 34 ms | 0.45 s | not measured |
+| Worst error at 0 and 70 C after a trim at 27 C (trim_drift.drift_err_mv), limit 10 mV (own) | +34.2 mV (-26.0 at 0 C) | | |
+
+The figures in the next table are from the sign-off run of a40921e, with the old detector bank
+on its schematic, and are kept until a complete run of the new bank replaces them. Rows marked
+(own) are the project's own; the others are the specification's. A full run leaves every figure
+in build/signoff/hiplux/spec/table.md.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -137,8 +154,8 @@ sign-off run named under Results.
 | coldstart | command | photodiode sized by open-circuit voltage, dim VL by DC sweep, harvester from 0 V until ABOVE_VH with VAUX at the dim VL, or 30 ms | 9 | 2.4 to 13.2 |
 | auxstart | command | aux converter with the always-on blocks and control as load, from 0 V until VH or 30 ms | 3 | 1.2 to 10.1 |
 | auxmax | command | harvester at 10 uW through the first VH crossing and the first bright aux cycle | 3 | 2.3 to 16.0 |
-| trim | command | SAR search on detector_bank and cal_divider, then each trigger by bisection, and the triggers at codes 0, 1, 7, 8, 14 and 15 for the trim step | 48 | 0.5 to 1.6 |
-| trim_drift | command | SAR search at 27 C, then each trigger with those codes at 27, 0 and 70 C, VAUX 1.3 V, tt only | 1 | not in that run |
+| trim | command | SAR search on detector_bank and cal_divider with a READY strobe before each decision, then each trigger by DC bisection; in signoff/detector_bank.toml the bank alone on bench dividers, with the triggers at codes 0, 1, 7, 8, 14 and 15 and the decision time | 48 and 3 | 0.5 to 1.6 with the old bank; see below |
+| trim_drift | command | SAR search at 27 C, then each trigger with those codes at 27, 0 and 70 C, VAUX 1.3 V, tt only | 1 | 5.9 on the extracted bank, run by hand |
 | alwayson | deck | always-on blocks and control at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 2 | 0.2 |
 | latch | deck + post | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.1 |
 | vlvh_levels | deck + post | DC sweeps of vlvh_detector up and down, dim then bright | 3 | 0.4 to 0.5 |
@@ -151,22 +168,26 @@ took 30.4 minutes on eight cores; the longest single runs are the efficiency run
 (21.6 minutes), the aux-rail run at ss_cold (16.0 minutes) and the 30 ms cold start at ff_hot
 that does not reach VH (13.2 minutes).
 
-The trim bench also prints the worst trimmed error with its sign (err_worst_mv), the largest
-mean trim step of the four detectors (lsb_mv) and the largest deviation of a single step from
-its detector's mean (step_spread_pct). Only the steps 0 to 1, 7 to 8 and 14 to 15 are measured,
-because all 16 codes would take 64 bisections a run. The minutes above predate these figures.
-With them, one run at tt took 5.6 minutes instead of 1.0 on a shared machine.
+The trim bench also prints the worst trimmed error with its sign (err_worst_mv). In the drawn
+bank's own configuration, signoff/detector_bank.toml, it runs on the extracted bank alone, with
+plain bench dividers in place of cal_divider, and with `--steps` it also prints the largest mean
+trim step of the four detectors (lsb_mv), the largest deviation of a single step from its
+detector's mean (step_spread_pct, from the steps 0 to 1, 7 to 8 and 14 to 15) and the slowest
+search decision at 5 mV of overdrive (decision_ms). The sampled runs leave these out.
+
+Each search decision starts with READY held low for 1 ms, which sets every detector's output
+low, and is read 1 s after READY rises. Each trigger is bisected over DC operating points.
+Near the trip at ss_cold an operating point can land on a second solution, or the output can
+flip between high and low over a fraction of a mV, because the comparison node balances a few
+pA. Where a bisection's readings disagree, the trigger is read again from a DC sweep as the
+middle of the band over which the output flips (at most 2 mV wide) before it stays high for
+1 mV.
 
 The trim_drift bench searches once at 27 C and then measures the triggers with those codes at
 27, 0 and 70 C in the same ngspice process, VAUX at 1.3 V. The temperature is changed with
 `option temp`, and the run fails unless ngspice reports the new temperature and some trigger
 moves by more than 0.25 mV between 0 and 70 C. Its figure drift_err_mv is the error of largest
 magnitude over both temperatures, with its sign.
-
-At 0 C an operating point near the trip can land on a second DC solution of a detector, a
-low output some mV above its trigger that a transient leaves within a second. Where a
-bisection's readings disagree, the trigger is therefore read again as the first rise of a
-DC sweep from below, which must hold for 1 mV.
 
 benches/vlvh.sp is a block bench of the rail detectors alone, run by hand; its 0.5 mV/us
 sweep outruns the detectors, so it reads their delay rather than their levels.
