@@ -71,12 +71,26 @@ bank runs on its extraction (capacitance only).
 
 ## Results
 
-The detector bank has been redesigned and drawn since the last complete sign-off run. The
+The detector bank has been redesigned and drawn since the last complete sign-off run. A
 sign-off run of e6ba49c (`.ci/run` in a fresh clone, eight cores, every bench on the extracted
-bank) misses the trimmed trigger rows: at tt one sample of 16 gives -10.8 mV (LD370), and at
-ss_cold the errors lean low, down to -10.1 mV. The cause and the next steps are in
-doc/failures/detector-trim-margin.md. The drawn bank itself passes DRC in KLayout and Magic and
-LVS, and measures 32,990 um2 (run by hand on e6ba49c).
+bank) was still running after 46 minutes, past the 30-minute aim, and had not finished when
+this was written. What it had printed by then, all on the extracted bank:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Efficiency at 1 uW (efficiency.eff_pct), at least 35% at tt and 25% at each corner | 42.0% | -11.2% (missed) | 37.2% |
+| Tracking error (efficiency.track_mv) and region read against the region of mean VPD | -7 mV | +57 mV, region 3 against 5 | +35 mV |
+| Worst trimmed error over 16 samples, limit 10 mV | -10.8 mV (sample 4, LD370; missed) | -10.1 mV (sample 6; missed) | -8.6 mV (11 of 16 finished) |
+| Always-on draw and standby (alwayson), bank share | 5.99 nW, 1.70 nA | not run | 34.1 and 36.4 nW, 3.95 nA |
+| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | 5.29 ms | 11.55 ms | no VH, VAUX 1.19 V at 30 ms |
+| WR2 edges on the light ramp (ramp.wr2_changes), exactly 1 (own) | 0 | 1 | 0 |
+
+At ss_cold the harvester read region 3 with VPD near 0.52 V: after READY rises at the main
+enable, the cold reference's few pA need milliseconds to carry LD370 and LD420 across, so the
+short efficiency window runs on too high a gain. Both misses, and the trigger rows' cause, are
+in doc/failures/detector-trim-margin.md; they are regressions of rows the old bank met and are
+not on the pending list. The drawn bank passes DRC in KLayout and Magic and LVS, and measures
+32,990 um2 (run by hand on e6ba49c).
 
 Bank figures on the extracted layout, nominal sample, from the trim bench of
 signoff/detector_bank.toml and trim_drift, run by hand on the working tree just before e6ba49c

@@ -1,4 +1,4 @@
-# detector_bank: the redesigned bank misses the trimmed trigger rows by up to 0.8 mV
+# detector_bank: the redesigned bank misses the trimmed trigger rows and the cold efficiency
 
 The sign-off run of e6ba49c (extracted bank, 16 mismatch samples) found the trimmed triggers
 within 10 mV at tt in 15 samples of 16. In sample 4 the search gave LD370 code 7, 10.8 mV low,
@@ -17,3 +17,11 @@ Both rows were met by the old bank (worst -6.0 mV), so this is a regression and 
 the pending list. The next steps are larger mirror units for the bit legs (their current
 mismatch falls with the square root of their area), and a faster decision at ss_cold (R24),
 which removes the low bias.
+
+The same run gave -11.2% efficiency at ss_cold (35.1% with the old bank), with the WR outputs
+reading region 3 while mean VPD, near 0.52 V, selects region 5. The new reference carries
+about a tenth of the old one's current at ss, 0 C (the bank draws 3.95 nA at ff_hot against
+14.9 nA before), so after READY rises at the main enable LD370 and LD420 take milliseconds to
+cross even with 100 mV of overdrive, and the efficiency window runs on too high a gain. Scaling
+every branch of the bank by about four would restore the old current at ss_cold, and the speed
+with it, at about the old standby draw at ff_hot.
