@@ -73,14 +73,16 @@ bank runs on its extraction (capacitance only).
 
 The detector bank has been redesigned and drawn since the last complete sign-off run. A
 sign-off run of e6ba49c (`.ci/run` in a fresh clone, eight cores, every bench on the extracted
-bank) was still running after 46 minutes, past the 30-minute aim, and had not finished when
-this was written. What it had printed by then, all on the extracted bank:
+bank) was still running after 55 minutes, past the 30-minute aim, and had not finished when
+this was written. What it had printed by then, all on the extracted bank (each trigger row is
+missed in one sample of 16 at its corner, and every other sample is within 10 mV):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Efficiency at 1 uW (efficiency.eff_pct), at least 35% at tt and 25% at each corner | 42.0% | -11.2% (missed) | 37.2% |
 | Tracking error (efficiency.track_mv) and region read against the region of mean VPD | -7 mV | +57 mV, region 3 against 5 | +35 mV |
-| Worst trimmed error over 16 samples, limit 10 mV | -10.8 mV (sample 4, LD370; missed) | -10.1 mV (sample 6; missed) | -8.6 mV (11 of 16 finished) |
+| Worst trimmed error over 16 samples, limit 10 mV | -10.8 mV (sample 4, LD370; missed) | -10.1 mV (sample 6; missed) | -8.6 mV |
+| Largest untrimmed error over 16 samples (printed) | 15.2 mV | 53.6 mV | 77.0 mV |
 | Always-on draw and standby (alwayson), bank share | 5.99 nW, 1.70 nA | not run | 34.1 and 36.4 nW, 3.95 nA |
 | Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | 5.29 ms | 11.55 ms | no VH, VAUX 1.19 V at 30 ms |
 | WR2 edges on the light ramp (ramp.wr2_changes), exactly 1 (own) | 0 | 1 | 0 |
