@@ -25,3 +25,9 @@ about a tenth of the old one's current at ss, 0 C (the bank draws 3.95 nA at ff_
 cross even with 100 mV of overdrive, and the efficiency window runs on too high a gain. Scaling
 every branch of the bank by about four would restore the old current at ss_cold, and the speed
 with it, at about the old standby draw at ff_hot.
+
+A first check of that step, outside CI on the schematic only: with every reference leg,
+cascode and stack of xschem/draw/sizes.spice given four times its fingers (mirror unchanged),
+the triggers at code 8 moved by under 5 mV (248, 307, 374 and 427 mV at tt), the bank drew
+0.81 nA at tt and 15.4 nA at ff, 70 C (VPD 0.42 V, VAUX 1.3 V), and a detector 5 mV over its
+trigger at ss, 0 C read high 34 ms after the strobe. It is not drawn or signed off yet.
