@@ -73,7 +73,7 @@ bank runs on its extraction (capacitance only).
 
 The detector bank has been redesigned and drawn since the last complete sign-off run. A
 sign-off run of e6ba49c (`.ci/run` in a fresh clone, eight cores, every bench on the extracted
-bank) was still running after 55 minutes, past the 30-minute aim, and had not finished when
+bank) was still running after 78 minutes, past the 60-minute limit, and had not finished when
 this was written. What it had printed by then, all on the extracted bank (each trigger row is
 missed in one sample of 16 at its corner, and every other sample is within 10 mV):
 
