@@ -378,7 +378,6 @@ def trip_point(inputs, outputs, level, edge="rise"):
     return float(wanted[0])
 
 
-
 def first_rise(inputs, outputs, level, hold, band=None):
     """Input at which a swept output rises through level for good, and the number of later falls.
 
