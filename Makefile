@@ -38,11 +38,16 @@ unit: deps
 efficiency: deps netlists
 	signoff sim signoff/hiplux.toml efficiency --corner tt
 
-# both configurations run whatever the first gives, and the worse exit code stands
+# both configurations run side by side, the bank's filling the cores that the harvester's
+# last long runs leave idle; its report is printed after the harvester's, and the worse exit
+# code stands
 signoff: netlists layout
+	mkdir -p build
 	status=0; \
+	signoff run signoff/detector_bank.toml > build/signoff-detector_bank.out 2>&1 & bank=$$!; \
 	signoff run signoff/hiplux.toml || status=$$?; \
-	signoff run signoff/detector_bank.toml || status=$$?; \
+	wait $$bank || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
+	cat build/signoff-detector_bank.out; \
 	exit $$status
 
 # everything CI runs

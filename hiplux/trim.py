@@ -33,9 +33,8 @@ DECISION_OVERDRIVE = 5e-3
 DECISION_LIMIT = 2.0
 NEAR, WIDE = 0.014, 0.09
 CONFIRM = 1e-3
-SWEEP_MARGIN = 3e-3
-# widest band over which a swept detector may flip before it stays high (seen: 1.4 mV at ss_cold)
-FLIP_BAND = 2e-3
+# the strobed readings that stand in for disagreeing DC points start this far outside them
+STROBED_MARGIN = 3e-3
 TOP_CODE = 2**WIDTH - 1
 
 # Trim step: both end codes, then the steps 0->1, 7->8 and 14->15 alone. All 16 codes would
@@ -62,10 +61,6 @@ BANK_PINS = ("vpd tap250 tap310 tap370 tap420 cal_sel half load "
 
 class OutOfRange(ngspice.SimulationError):
     pass
-
-
-class NotInSweep(measure.MeasurementError):
-    """A sweep that starts above the trip or never reaches it."""
 
 
 class Session:
@@ -181,6 +176,7 @@ class TrimBench:
         self.session = Session(bench_deck(vhost, divider), workdir, name)
         self.vaux = CAL_VAUX
         self.levels = {name: 0.0 for name in CONTROLS}
+        self.host_line = {}
 
     def __enter__(self):
         return self
@@ -242,52 +238,93 @@ class TrimBench:
         """Rising trigger of one detector, bisected over DC points of its input.
 
         The bisection starts on center (by default the target) plus and minus span; a
-        detector that does not trip inside that bracket raises. Two more points, CONFIRM
-        either side of the result, must agree with it, so that one wrong reading cannot
-        pass unseen. Where they disagree, the trigger is read from a rising sweep instead.
+        detector that does not trip inside that bracket raises. Two more DC points, CONFIRM
+        either side of the result, must agree with it, and so must two strobed readings there,
+        so that neither one wrong reading nor a run of DC points on a wrong solution passes
+        unseen. Where any of them disagree, the trigger is bisected over strobed readings.
+        Host levels for tap voltages come from a straight line through the points read (the
+        host's source resistance and the divider's load set the tap, not TAP_FRACTION alone),
+        and that line is kept in self.host_line for the detector.
         """
         fraction = TAP_FRACTION[trigger]
         center = trigger / 1000 if center is None else center
         low, high = (center - span) / fraction, (center + span) / fraction
+        hosts = [low, high]
         samples = [self.detector(trigger, low), self.detector(trigger, high)]
         if samples[0][1] or not samples[1][1]:
             raise OutOfRange(f"LD{trigger} does not trip within {span * 1000:.0f} mV of {center * 1000:.1f} mV")
         while (high - low) * fraction > resolution:
             middle = (low + high) / 2
+            hosts.append(middle)
             samples.append(self.detector(trigger, middle))
             low, high = (low, middle) if samples[-1][1] else (middle, high)
-        samples += [self.detector(trigger, middle) for middle in (low - CONFIRM / fraction, high + CONFIRM / fraction)]
+        for middle in (low - CONFIRM / fraction, high + CONFIRM / fraction):
+            hosts.append(middle)
+            samples.append(self.detector(trigger, middle))
+        self.host_line[trigger] = line = host_line(hosts, [tap for tap, _ in samples])
         inputs, levels = zip(*sorted(samples))
+        # At ss_cold an operating point that needs gmin or source stepping can land on a second
+        # solution, with the comparison node stuck near mid-rail over 20 mV of input, that the
+        # circuit in time never reaches; a bisection can then settle a few mV off with every
+        # point agreeing. Strobed readings start from READY low, as every search decision does.
         try:
-            return trip_point(inputs, np.array(levels, dtype=float), 0.5)
+            found = trip_point(inputs, np.array(levels, dtype=float), 0.5)
+            below = self.strobed(trigger, line(found - CONFIRM))
+            above = self.strobed(trigger, line(found + CONFIRM))
+            if below[1] or not above[1]:
+                raise measure.MeasurementError(
+                    f"strobed readings at {below[0] * 1000:.2f} and {above[0] * 1000:.2f} mV "
+                    f"read {'high' if below[1] else 'low'} and {'high' if above[1] else 'low'}")
+            return found
         except measure.MeasurementError as exc:
-            # An op near the trip can land on a second DC solution of the detector, one that a
-            # rising input never reaches, so we follow the input up from below instead.
-            print(f"LD{trigger}: the bisection's readings disagree ({exc}), swept instead", file=sys.stderr)
-            # whichever reading was wrong, the trigger lies between these two
+            print(f"LD{trigger}: the DC readings disagree ({exc}), read by strobed decisions instead", file=sys.stderr)
+            # whichever reading was wrong, the trigger lies between these two, unless the wrong
+            # one is the lowest or the highest; then every point read brackets it
             first_high = min(tap for tap, high in samples if high)
             last_low = max(tap for tap, high in samples if not high)
-            start = max(tap for tap, high in samples if not high and tap < first_high)
-            stop = min(tap for tap, high in samples if high and tap > last_low)
-            return self.swept_trigger(trigger, (start - SWEEP_MARGIN) / fraction, (stop + SWEEP_MARGIN) / fraction,
-                                      resolution)
+            start = max((tap for tap, high in samples if not high and tap < first_high), default=min(inputs))
+            stop = min((tap for tap, high in samples if high and tap > last_low), default=max(inputs))
+            try:
+                return self.strobed_trigger(trigger, line(start - STROBED_MARGIN), line(stop + STROBED_MARGIN),
+                                            resolution)
+            except OutOfRange:
+                return self.strobed_trigger(trigger, line(min(inputs) - STROBED_MARGIN),
+                                            line(max(inputs) + STROBED_MARGIN), resolution)
 
-    def swept_trigger(self, trigger, low, high, resolution):
-        """Rising trigger from one DC sweep of the host reference, each point solved from the last."""
-        fraction = TAP_FRACTION[trigger]
-        path = f"sweep{trigger}.txt"
-        self.session.command(f"dc vhostref {low:.7g} {high:.7g} {resolution / fraction:.7g}",
-                             f"wrdata {path} v(tap{trigger}) v(wr{TRIGGERS.index(trigger)})")
-        scale, columns = measure.load_columns(self.session.workdir / path, ["tap", "wr"])
-        # The tap follows the swept source exactly in proportion, but each point carries the
-        # solver's tolerance (about 0.1 mV at ss_cold), which the sweep's own step can exceed.
-        # A straight-line fit keeps the tap's true level and drops that noise.
-        tap = np.polyval(np.polyfit(scale, columns["tap"], 1), scale)
-        trip, later = first_rise(tap, columns["wr"], self.vaux / 2, CONFIRM, FLIP_BAND)
-        if later:
-            print(f"LD{trigger}: the sweep falls back {later} time{'s' * (later > 1)} further above the trip, "
-                  "taken as solutions that a rising input never reaches", file=sys.stderr)
-        return trip
+    def strobed(self, trigger, vhost, settle=SETTLE, strobe=STROBE):
+        """Tap voltage and output of one detector `settle` after a READY strobe, the host at vhost."""
+        index = TRIGGERS.index(trigger)
+        self.session.command(f"alter vhostref dc={vhost:.7g}")
+        self.drive(ready=0)
+        self.session.command(f"stop when time = {strobe:g}", f"tran {settle / 200:g} {strobe + settle:g} 0 {settle / 50:g}")
+        self.drive(ready=1)
+        self.session.command("resume")
+        tap, wr = self.session.values(f"v(tap{trigger})[length(v(tap{trigger}))-1]",
+                                      f"v(wr{index})[length(v(wr{index}))-1]")
+        self.session.command("delete all")
+        return tap, wr > self.vaux / 2
+
+    def strobed_trigger(self, trigger, low, high, resolution):
+        """Rising trigger bisected over strobed readings between host levels low and high.
+
+        A reading is taken `SETTLE` after the strobe, as a search decision is, so a detector
+        that has not decided by then reads low: at ss, 0 C that puts the trigger under 1 mV
+        high (a detector 5 mV over its trigger decides within 0.04 s there). Both ends must
+        read as expected, or this raises OutOfRange.
+        """
+        bottom, top = self.strobed(trigger, low), self.strobed(trigger, high)
+        if bottom[1] or not top[1]:
+            raise OutOfRange(
+                f"LD{trigger}: strobed readings at {bottom[0] * 1000:.1f} and {top[0] * 1000:.1f} mV "
+                f"read {'high' if bottom[1] else 'low'} and {'high' if top[1] else 'low'}, not low then high")
+        while top[0] - bottom[0] > resolution:
+            middle = (low + high) / 2
+            reading = self.strobed(trigger, middle)
+            if reading[1]:
+                high, top = middle, reading
+            else:
+                low, bottom = middle, reading
+        return (bottom[0] + top[0]) / 2
 
     def triggers(self, codes, vaux, span=WIDE, resolution=0.1e-3):
         """Rising triggers, in volts, with these codes, the half-LSB leg off and VAUX at vaux.
@@ -337,8 +374,7 @@ class TrimBench:
         self.drive(vaux=CAL_VAUX, cal_sel=1, half=1, load=1, div_en=1, ready=1)
         self.set_codes([codes[t] for t in TRIGGERS])
         found = self.trigger(trigger, WIDE, 0.1e-3)
-        fraction = TAP_FRACTION[trigger]
-        self.session.command(f"alter vhostref dc={(found + overdrive) / fraction:.7g}")
+        self.session.command(f"alter vhostref dc={self.host_line[trigger](found + overdrive):.7g}")
         self.drive(ready=0)
         self.session.command(f"stop when time = {strobe:g}",
                              f"tran {limit / 2000:g} {strobe + limit:g} 0 {limit / 200:g}")
@@ -360,6 +396,22 @@ class TrimBench:
             raise ngspice.SimulationError(f"asked for {celsius:g} C, ngspice reports {reported or 'nothing'}")
 
 
+def host_line(hosts, taps):
+    """Host level for a tap voltage, from a straight line through points read at several hosts.
+
+    The points must span more than 1 mV of tap and rise with the host, or this raises.
+    """
+    hosts, taps = np.asarray(hosts, dtype=float), np.asarray(taps, dtype=float)
+    if len(hosts) != len(taps) or len(hosts) < 2 or not np.all(np.isfinite(hosts)) or not np.all(np.isfinite(taps)):
+        raise measure.MeasurementError("host line: need two or more finite points")
+    if np.ptp(taps) < 1e-3:
+        raise measure.MeasurementError("host line: the taps read span less than 1 mV")
+    slope, offset = np.polyfit(hosts, taps, 1)
+    if slope <= 0:
+        raise measure.MeasurementError("host line: the tap does not rise with the host")
+    return lambda tap: (tap - offset) / slope
+
+
 def trip_point(inputs, outputs, level, edge="rise"):
     """Input at which a swept output crosses level once, in the given direction.
 
@@ -376,41 +428,6 @@ def trip_point(inputs, outputs, level, edge="rise"):
         raise measure.MeasurementError(
             f"expected one {edge} through {level}, found {len(wanted)} and {len(unwanted)} {other}")
     return float(wanted[0])
-
-
-def first_rise(inputs, outputs, level, hold, band=None):
-    """Input at which a swept output rises through level for good, and the number of later falls.
-
-    The output must start below level. Near the trip the DC solution can flip between high
-    and low over a fraction of a mV at ss_cold, where the comparison node balances pA; the
-    trip is then read at the middle of that band, which must be no wider than band (by default
-    hold), from the first rise to the first rise that stays above level for hold. At 0 C a sweep point that
-    does not converge from the last is solved afresh, and can land on a low solution 5 to 9 mV
-    above the trip. A transient held 2 to 4 mV above the trip goes high within 0.6 s (tt,
-    extracted bank), so such later falls are counted, not judged.
-    """
-    inputs, outputs = measure.sweep(inputs, outputs)
-    if np.any(np.diff(inputs) <= 0):
-        raise measure.MeasurementError("the sweep inputs do not rise")
-    if outputs[0] >= level:
-        raise NotInSweep("the sweep starts above the level")
-    rises = measure.crossings(inputs, outputs, level, "rise")
-    if not len(rises):
-        raise NotInSweep(f"no rise through {level}")
-
-    def holds(rise):
-        held = (inputs > rise) & (inputs <= rise + hold)
-        return inputs[-1] >= rise + hold and not np.any(outputs[held] <= level)
-
-    settled = next((rise for rise in rises if holds(rise)), None)
-    if settled is None:
-        raise measure.MeasurementError(f"the output does not stay above {level} for {hold:g} after any rise")
-    band = hold if band is None else band
-    if settled - rises[0] > band:
-        raise measure.MeasurementError(
-            f"the output flips over {(settled - rises[0]) * 1000:.2f} mV before it stays high, more than {band:g}")
-    falls = measure.crossings(inputs, outputs, level, "fall")
-    return float((rises[0] + settled) / 2), int(np.sum(falls > settled))
 
 
 def finite(value):

@@ -15,22 +15,22 @@ set device_table {
     detector_channel {
         Msv   nfet_lvt  1     0.5   1   VIN       CAL_SELB  VPD
         Mst   nfet_lvt  1     0.5   1   VIN       CAL_SEL   TAP
-        Mref  nfet_lvt  36    0.5   18  r         VSS       VSS
-        Mrh   nfet_lvt  2     0.5   1   rh        VSS       VSS
+        Mref  nfet_lvt  120   0.5   15  r         VSS       VSS
+        Mrh   nfet_lvt  8     0.5   1   rh        VSS       VSS
         Msh   nfet      0.42  1     1   r         HALFB     rh
-        Mr0   nfet_lvt  4     0.5   2   r0        VSS       VSS
+        Mr0   nfet_lvt  16    0.5   2   r0        VSS       VSS
         Ms0   nfet      0.42  1     1   r         q0        r0
-        Mr2   nfet_lvt  20    0.5   10  r2        VSS       VSS
+        Mr2   nfet_lvt  64    0.5   8   r2        VSS       VSS
         Ms2   nfet      0.42  1     1   r         q2        r2
-        Mcr   nfet_lvt  16    0.5   4   a         VIN       r
-        Mpd   pfet      24    4     12  a         a         VAUX
-        Mpo   pfet      16    4     8   x         a         VAUX
+        Mcr   nfet_lvt  64    0.5   4   a         VIN       r
+        Mpd   pfet      26    4     13  a         a         VAUX
+        Mpo   pfet      20    4     10  x         a         VAUX
         Mp1   pfet      6     4     3   a         a         m1
         Msp1  pfet      0.42  1     1   m1        q1        VAUX
-        Mp3   pfet      20    4     10  x         a         m3
+        Mp3   pfet      24    4     12  x         a         m3
         Msp3  pfet      0.42  1     1   m3        qb3       VAUX
-        Mci   nfet_lvt  16    0.5   4   x         VIN       N
-        Mhy   nfet      0.42  1     1   N         VIN       hy
+        Mci   nfet_lvt  64    0.5   4   x         VIN       N
+        Mhy   nfet      1.26  1     1   N         VIN       hy
         Msy   nfet      0.42  1     1   hy        WR        hz
         Msc   nfet      0.42  1     1   hz        CAL_SELB  S
         Mhold pfet      0.42  1     1   x         READY     VAUX
@@ -51,14 +51,14 @@ set device_table {
         Mhbn  nfet      0.42  0.5   1   HALFB     HALF      VSS
         Mlbp  pfet      0.42  0.5   1   LOADB     LOAD      VAUX
         Mlbn  nfet      0.42  0.5   1   LOADB     LOAD      VSS
-        Mi250 nfet      28    1     7   n250      vin250    s250
-        Md250 nfet      28    1     7   s250      s250      VSS
-        Mi310 nfet      14.4  1     4   n310      vin310    s310
-        Md310 nfet      14.4  1     4   s310      s310      VSS
-        Mi370 nfet      6.6   1     2   n370      vin370    s370
-        Md370 nfet      6.6   1     2   s370      s370      VSS
-        Mi420 nfet      3.4   1     1   n420      vin420    s420
-        Md420 nfet      3.4   1     1   s420      s420      VSS
+        Mi250 nfet      79.8  1     7   n250      vin250    s250
+        Md250 nfet      79.8  1     7   s250      s250      VSS
+        Mi310 nfet      40    1     4   n310      vin310    s310
+        Md310 nfet      40    1     4   s310      s310      VSS
+        Mi370 nfet      20.2  1     2   n370      vin370    s370
+        Md370 nfet      20.2  1     2   s370      s370      VSS
+        Mi420 nfet      10.8  1     1   n420      vin420    s420
+        Md420 nfet      10.8  1     1   s420      s420      VSS
     }
 }
 

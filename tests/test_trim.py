@@ -47,17 +47,34 @@ def test_figures_in_millivolts_with_the_worst_untrimmed():
 
 
 class FakeBench(trim.TrimBench):
-    """Ideal detectors behind the divider: each reads high above its trigger."""
+    """Ideal detectors behind the divider: each reads high above its trigger.
 
-    def __init__(self, trips, wrong=None):
+    The host's source resistance drops 4 mV under the divider's load, so a tap is not
+    TAP_FRACTION of the host level. DC points may read one call wrong, or all of them
+    `offset` from the strobed trigger.
+    """
+
+    def __init__(self, trips, wrong=None, offset=0.0):
         self.trips = trips
         self.wrong = wrong
+        self.offset = offset
         self.calls = 0
+        self.readings = []
+        self.host_line = {}
+
+    @staticmethod
+    def tap(trigger, vhost):
+        return trim.TAP_FRACTION[trigger] * (vhost - 0.004)
 
     def detector(self, trigger, vhost):
         self.calls += 1
-        tap = trim.TAP_FRACTION[trigger] * vhost
-        return tap, (tap > self.trips[trigger]) != (self.calls == self.wrong)
+        tap = self.tap(trigger, vhost)
+        return tap, (tap > self.trips[trigger] + self.offset) != (self.calls == self.wrong)
+
+    def strobed(self, trigger, vhost):
+        tap = self.tap(trigger, vhost)
+        self.readings.append(tap)
+        return tap, tap > self.trips[trigger]
 
 
 def test_bisection_finds_the_trigger():
@@ -71,90 +88,65 @@ def test_trigger_outside_the_span_fails():
         FakeBench({310: 0.3300}).trigger(310, trim.NEAR, 0.1e-3)
 
 
-class SweptFakeBench(FakeBench):
-    """A rising sweep that finds the trigger, or one whose readings are garbled too."""
+class StrobedFakeBench(FakeBench):
+    """Strobed readings that never read high: garbled."""
 
-    def __init__(self, trips, wrong=None, garbled=False):
-        super().__init__(trips, wrong)
-        self.garbled = garbled
-        self.sweeps = []
-
-    def swept_trigger(self, trigger, low, high, resolution):
-        self.sweeps.append((low, high))
-        if self.garbled:
-            raise measure.MeasurementError("expected one rise through 0.65, found 2 and 1 fall")
-        return self.trips[trigger]
+    def strobed(self, trigger, vhost):
+        tap = self.tap(trigger, vhost)
+        self.readings.append(tap)
+        return tap, False
 
 
-def test_one_wrong_reading_is_swept_again():
+def test_one_wrong_reading_is_read_again_by_strobed_decisions():
     for wrong in range(3, 8):
-        bench = SweptFakeBench({370: 0.3712}, wrong)
-        assert bench.trigger(370, trim.WIDE, 0.05e-3) == 0.3712
-        low, high = bench.sweeps[0]
-        assert low * trim.TAP_FRACTION[370] < 0.3712 - trim.CONFIRM < 0.3712 + trim.CONFIRM < high * trim.TAP_FRACTION[370]
-        with pytest.raises(measure.MeasurementError):
-            SweptFakeBench({370: 0.3712}, wrong, garbled=True).trigger(370, trim.WIDE, 0.05e-3)
+        bench = FakeBench({370: 0.3712}, wrong)
+        assert bench.trigger(370, trim.WIDE, 0.05e-3) == pytest.approx(0.3712, abs=0.05e-3)
+        assert min(bench.readings) < 0.3712 - trim.CONFIRM < 0.3712 + trim.CONFIRM < max(bench.readings)
+        with pytest.raises(trim.OutOfRange):
+            StrobedFakeBench({370: 0.3712}, wrong).trigger(370, trim.WIDE, 0.05e-3)
 
 
-def test_readings_that_agree_need_no_sweep():
-    bench = SweptFakeBench({370: 0.3712})
-    bench.trigger(370, trim.WIDE, 0.05e-3)
-    assert bench.sweeps == []
+@pytest.mark.parametrize("trip, wrong", [(0.3535, 12), (0.3805, 13)])
+def test_a_wrong_confirming_reading_beyond_the_bracket_is_read_again(trip, wrong):
+    # The trigger lies within CONFIRM of one end of the NEAR bracket, so that the confirming
+    # point (call 12 below, call 13 above) is the outermost point, and it reads wrong.
+    bench = FakeBench({370: trip}, wrong)
+    assert bench.trigger(370, trim.NEAR, 0.1e-3) == pytest.approx(trip, abs=0.1e-3)
+    assert bench.calls == 13
 
 
-STEPS = np.arange(0.2900, 0.3100, 0.0001)
+def test_readings_that_agree_need_two_strobed_readings_only():
+    bench = FakeBench({370: 0.3712})
+    assert bench.trigger(370, trim.WIDE, 0.05e-3) == pytest.approx(0.3712, abs=0.05e-3)
+    assert len(bench.readings) == 2
 
 
-def test_first_rise_passes_over_a_later_low_point():
-    outputs = np.where(STEPS > 0.29745, 1.3, 0.0)
-    outputs[np.argmin(abs(STEPS - 0.3025))] = 0.0
-    trip, later = trim.first_rise(STEPS, outputs, 0.65, 1e-3)
-    assert trip == pytest.approx(0.29745, abs=0.06e-3)
-    assert later == 1
+@pytest.mark.parametrize("offset", [-4e-3, 4e-3])
+def test_dc_points_that_agree_on_a_wrong_trigger_are_caught(offset):
+    # every DC point sits on a solution 4 mV off, above or below, and agrees with the rest
+    bench = FakeBench({420: 0.4116}, offset=offset)
+    assert bench.trigger(420, trim.NEAR, 0.1e-3) == pytest.approx(0.4116, abs=0.1e-3)
+    assert len(bench.readings) > 2
 
 
-def test_a_flip_band_wider_than_hold_passes_within_band():
-    outputs = np.where((STEPS > 0.29745) & ((STEPS < 0.2980) | (STEPS > 0.2986)), 1.3, 0.0)
-    trip, _ = trim.first_rise(STEPS, outputs, 0.65, 1e-3, band=2e-3)
-    assert trip == pytest.approx((0.29745 + 0.29865) / 2, abs=0.06e-3)
+# an ideal LD420 behind its tap, with every source that the trim bench drives
+TRIP = "\n".join(["* ideal LD420 behind its tap", "vaux vaux 0 1.3", "vhostref vhost 0 0.5",
+                   "r1 vhost tap420 16k", "r2 tap420 0 84k",
+                   "bwr3 wr3 0 v=0.65*(1+tanh((v(tap420)-0.4)*2000))", "rwr3 wr3 0 1meg"]
+                  + [f"v{name} {name} 0 0" for name in trim.CONTROLS] + [".end", ""])
 
 
-def test_a_narrow_flip_band_is_read_at_its_middle():
-    outputs = np.where((STEPS > 0.29745) & (abs(STEPS - 0.2980) > 0.00005), 1.3, 0.0)
-    trip, later = trim.first_rise(STEPS, outputs, 0.65, 1e-3)
-    assert trip == pytest.approx((0.29745 + 0.29805) / 2, abs=0.06e-3)
-    assert later == 0
-
-
-@pytest.mark.parametrize("outputs", [
-    np.where((STEPS > 0.29745) & ((STEPS < 0.2980) | (STEPS > 0.2986)), 1.3, 0.0),
-    np.where(STEPS > 0.2999, 0.0, 1.3),
-    np.full(len(STEPS), 1.3),
-    np.zeros(len(STEPS)),
-    np.where(STEPS > 0.3095, 1.3, 0.0),
-    np.where(STEPS > 0.29745, np.nan, 0.0),
-])
-def test_first_rise_that_does_not_hold_fails(outputs):
-    with pytest.raises(measure.MeasurementError):
-        trim.first_rise(STEPS, outputs, 0.65, 1e-3)
-
-
-TRIP = """* ideal LD420 behind its tap
-vhostref vhost 0 0.5
-r1 vhost tap420 16k
-r2 tap420 0 84k
-bwr3 wr3 0 v=0.65*(1+tanh((v(tap420)-0.4)*2000))
-.end
-"""
-
-
-def test_rising_sweep_reads_the_trigger(tmp_path):
+def test_strobed_readings_find_the_trigger(tmp_path):
     bench = trim.TrimBench.__new__(trim.TrimBench)
     bench.vaux = 1.3
+    bench.levels = {name: 0.0 for name in trim.CONTROLS}
+    bench.host_line = {}
     with trim.Session(TRIP, tmp_path, "trip") as bench.session:
-        assert bench.swept_trigger(420, 0.45, 0.50, 0.1e-3) == pytest.approx(0.4, abs=0.01e-3)
-        with pytest.raises(measure.MeasurementError):
-            bench.swept_trigger(420, 0.40, 0.45, 0.1e-3)
+        assert bench.strobed_trigger(420, 0.45, 0.50, 0.1e-3) == pytest.approx(0.4, abs=0.1e-3)
+        with pytest.raises(trim.OutOfRange):
+            bench.strobed_trigger(420, 0.40, 0.45, 0.1e-3)
+        with pytest.raises(trim.OutOfRange):
+            bench.strobed_trigger(420, 0.50, 0.55, 0.1e-3)
 
 
 RC = """* rc
@@ -377,3 +369,21 @@ def test_a_detector_that_did_not_decide_gives_no_time():
 def test_missing_or_garbled_decision_times_fail(times):
     with pytest.raises(measure.MeasurementError):
         trim.slowest_decision(times)
+
+
+def test_host_line_inverts_the_tap_with_the_host_drop():
+    hosts = [0.50, 0.52, 0.51]
+    line = trim.host_line(hosts, [0.84 * (h - 0.004) for h in hosts])
+    assert line(0.420) == pytest.approx(0.420 / 0.84 + 0.004, abs=1e-9)
+
+
+@pytest.mark.parametrize("hosts, taps", [
+    ([0.5], [0.42]),
+    ([0.50, 0.52], [0.42, 0.4201]),
+    ([0.50, 0.52], [0.43, 0.42]),
+    ([0.50, 0.52], [0.42, float("nan")]),
+    ([0.50, 0.52, 0.54], [0.42, 0.43]),
+])
+def test_host_line_refuses_too_few_flat_falling_or_garbled_points(hosts, taps):
+    with pytest.raises(measure.MeasurementError):
+        trim.host_line(hosts, taps)

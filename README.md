@@ -45,16 +45,21 @@ and only the stack differs from one detector to the next:
 
 | Detector | Trigger | Input and diode |
 |---|---|---|
-| LD250 | 0.25 V | 7 fingers of 4/1 each |
-| LD310 | 0.31 V | 4 fingers of 3.6/1 each |
-| LD370 | 0.37 V | 2 fingers of 3.3/1 each |
-| LD420 | 0.42 V | 1 finger of 3.4/1 each |
+| LD250 | 0.25 V | 7 fingers of 11.4/1 each |
+| LD310 | 0.31 V | 4 fingers of 10/1 each |
+| LD370 | 0.37 V | 2 fingers of 10.1/1 each |
+| LD420 | 0.42 V | 1 finger of 10.8/1 each |
 
-Both branches have an nfet_01v8_lvt cascode with its gate on the input, so the trigger does not
-move with VAUX. The 4-bit trim scales currents by factors whose logarithms are binary
-weighted, each bit on its own device: bits 0 and 2 add reference legs, bit 1 takes legs out
-of the mirror's input side and bit 3 adds legs to its output side. A half-LSB reference leg is
-off only during the search. A narrow extra input device, switched in while WR is high, gives a
+The reference is built from lvt units of 8/0.5 (15 fixed, 2 for bit 0, 8 for bit 2, 1 for the
+half LSB), and both branches have a cascode of four lvt fingers of 16/0.5 with its gate on the
+input, so the trigger does not move with VAUX. The mirror is built from pfet_01v8 units of 2/4:
+13 on its input side plus 3 while bit 1 is clear, 10 on its output side plus 12 while bit 3 is
+set. The 4-bit trim thus scales currents by factors whose logarithms are close to binary
+weighted, each bit on its own devices; these leg counts keep every step within about a third of
+the mean step on the schematic, where the first counts (18, 2 and 10 on the reference, 12 and 3
+on the input side, 8 and 10 on the output side) left the steps 5 to 6 and 13 to 14 about 60%
+over it (doc/failures/detector-trim-margin.md). A half-LSB reference leg is off only during
+the search. A narrow extra input device, switched in while WR is high, gives a
 few mV of hysteresis in operation (most for LD420, whose stack is the narrowest). The outputs pass a starved stage and two inverters. While READY is low, x is held
 at VAUX and the starved stage's output is pulled low, so every WR output is low. READY is the
 main enable in the core, and the trim search strobes it low before each decision.
@@ -192,12 +197,14 @@ detector's mean (step_spread_pct, from the steps 0 to 1, 7 to 8 and 14 to 15) an
 search decision at 5 mV of overdrive (decision_ms). The sampled runs leave these out.
 
 Each search decision starts with READY held low for 1 ms, which sets every detector's output
-low, and is read 1 s after READY rises. Each trigger is bisected over DC operating points.
-Near the trip at ss_cold an operating point can land on a second solution, or the output can
-flip between high and low over a fraction of a mV, because the comparison node balances a few
-pA. Where a bisection's readings disagree, the trigger is read again from a DC sweep as the
-middle of the band over which the output flips (at most 2 mV wide) before it stays high for
-1 mV.
+low, and is read 1 s after READY rises. Each trigger is bisected over DC operating points,
+and then read twice more, 1 mV either side, the way a search decision is read (READY low for
+1 ms, the output 1 s later). At ss_cold an operating point that needs gmin or source stepping
+can land on a second solution that the circuit in time never reaches, and a bisection can agree
+with itself a few mV off (doc/failures/detector-dc-second-solution.md). Where the DC points or
+the strobed readings disagree, the trigger is bisected over strobed readings instead; one that
+has not decided 1 s after its strobe reads low, which can put such a trigger up to about 1 mV
+high at ss, 0 C.
 
 The trim_drift bench searches once at 27 C and then measures the triggers with those codes at
 27, 0 and 70 C in the same ngspice process, VAUX at 1.3 V. The temperature is changed with
