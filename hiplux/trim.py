@@ -19,12 +19,14 @@ from hiplux.harvester import MID_CODE, TRIGGERS
 TAP_FRACTION = {250: 0.50, 310: 0.62, 370: 0.74, 420: 0.84}
 CAL_VAUX = 1.3
 HOST_RESISTANCE = 10e3
-# each bench divider that stands in for cal_divider in the bank's own bench, about its 5 MOhm
-BENCH_DIVIDER = 5e6
+# each of the four bench dividers that stand in for cal_divider in the bank's own bench; together
+# they load the host as cal_divider's 5 MOhm does, so the host's 10 kOhm drops about 1 mV (four
+# of 5 MOhm dropped 4 mV and put every search target about 3 mV under its trigger)
+BENCH_DIVIDER = 20e6
 WIDTH = 4
 # Each decision waits this long after its strobe. At ss and 0 C the extracted bank takes about
-# 0.45 s to carry a detector across on 5 mV of overdrive, so 1 s decides about 2.5 mV; a
-# decision that has not settled reads low, which errs by at most that much next to a boundary.
+# 0.12 s to carry a detector across on 5 mV of overdrive, and the schematic 0.11 s on 1 mV; a
+# decision that has not settled reads low, which errs by about 1 mV at most next to a boundary.
 SETTLE = 1.0
 # READY low holds every comparison node at VAUX: the strobe that starts each decision from the
 # same side, so that a node left low by the last trial code need not climb back on pA.

@@ -196,6 +196,9 @@ def test_bench_dividers_stand_in_for_cal_divider(monkeypatch, tmp_path):
     for t, fraction in trim.TAP_FRACTION.items():
         top, bottom = resistors[f"rtop{t}"], resistors[f"rbottom{t}"]
         assert bottom / (top + bottom) == pytest.approx(fraction)
+    # together they load the host as cal_divider's 5 MOhm does
+    load = 1 / sum(1 / (resistors[f"rtop{t}"] + resistors[f"rbottom{t}"]) for t in trim.TAP_FRACTION)
+    assert load == pytest.approx(5e6)
 
 
 # worst of four
