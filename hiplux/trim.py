@@ -34,9 +34,6 @@ STROBE = 1e-3
 DECISION_OVERDRIVE = 5e-3
 DECISION_LIMIT = 2.0
 NEAR, WIDE = 0.014, 0.09
-CONFIRM = 1e-3
-# the strobed readings that stand in for disagreeing DC points start this far outside them
-STROBED_MARGIN = 3e-3
 TOP_CODE = 2**WIDTH - 1
 
 # Trim step: both end codes, then the steps 0->1, 7->8 and 14->15 alone. All 16 codes would
@@ -229,69 +226,41 @@ class TrimBench:
         self.session.command("delete all")
         return dict(zip(TRIGGERS, codes))
 
-    def detector(self, trigger, vhost):
-        """Tap voltage and output of one detector at a DC operating point."""
-        index = TRIGGERS.index(trigger)
-        self.session.command(f"alter vhostref dc={vhost:.7g}", "op")
-        tap, wr = self.session.values(f"v(tap{trigger})", f"v(wr{index})")
-        return tap, wr > self.vaux / 2
-
     def trigger(self, trigger, span, resolution, center=None):
-        """Rising trigger of one detector, bisected over DC points of its input.
+        """Rising trigger of one detector, bisected over strobed readings of its input.
 
-        The bisection starts on center (by default the target) plus and minus span; a
-        detector that does not trip inside that bracket raises. Two more DC points, CONFIRM
-        either side of the result, must agree with it, and so must two strobed readings there,
-        so that neither one wrong reading nor a run of DC points on a wrong solution passes
-        unseen. Where any of them disagree, the trigger is bisected over strobed readings.
-        Host levels for tap voltages come from a straight line through the points read (the
-        host's source resistance and the divider's load set the tap, not TAP_FRACTION alone),
-        and that line is kept in self.host_line for the detector.
+        Each reading is taken as a search decision is: READY low for STROBE, then the output
+        SETTLE later (strobed). The bisection starts on center (by default the target) plus and
+        minus span; a detector that does not read low at the bottom and high at the top raises
+        OutOfRange. The host level for a tap voltage comes from a straight line through the
+        points read (the host's source resistance and the divider's load set the tap, not
+        TAP_FRACTION alone), kept in self.host_line for the detector.
+
+        DC operating points are not used: at ss_cold one that needs gmin or source stepping can
+        land on a second solution that the circuit in time never reaches, and a bisection over
+        them can agree with itself a few mV off. A detector that has not decided SETTLE after
+        its strobe reads low, so at ss, 0 C the trigger can read up to about 1 mV high.
         """
         fraction = TAP_FRACTION[trigger]
         center = trigger / 1000 if center is None else center
         low, high = (center - span) / fraction, (center + span) / fraction
-        hosts = [low, high]
-        samples = [self.detector(trigger, low), self.detector(trigger, high)]
-        if samples[0][1] or not samples[1][1]:
-            raise OutOfRange(f"LD{trigger} does not trip within {span * 1000:.0f} mV of {center * 1000:.1f} mV")
-        while (high - low) * fraction > resolution:
+        bottom, top = self.strobed(trigger, low), self.strobed(trigger, high)
+        hosts, taps = [low, high], [bottom[0], top[0]]
+        if bottom[1] or not top[1]:
+            raise OutOfRange(f"LD{trigger} does not trip within {span * 1000:.0f} mV of {center * 1000:.1f} mV "
+                             f"(read {'high' if bottom[1] else 'low'} at {bottom[0] * 1000:.1f} mV and "
+                             f"{'high' if top[1] else 'low'} at {top[0] * 1000:.1f} mV)")
+        while top[0] - bottom[0] > resolution:
             middle = (low + high) / 2
+            reading = self.strobed(trigger, middle)
             hosts.append(middle)
-            samples.append(self.detector(trigger, middle))
-            low, high = (low, middle) if samples[-1][1] else (middle, high)
-        for middle in (low - CONFIRM / fraction, high + CONFIRM / fraction):
-            hosts.append(middle)
-            samples.append(self.detector(trigger, middle))
-        self.host_line[trigger] = line = host_line(hosts, [tap for tap, _ in samples])
-        inputs, levels = zip(*sorted(samples))
-        # At ss_cold an operating point that needs gmin or source stepping can land on a second
-        # solution, with the comparison node stuck near mid-rail over 20 mV of input, that the
-        # circuit in time never reaches; a bisection can then settle a few mV off with every
-        # point agreeing. Strobed readings start from READY low, as every search decision does.
-        try:
-            found = trip_point(inputs, np.array(levels, dtype=float), 0.5)
-            below = self.strobed(trigger, line(found - CONFIRM))
-            above = self.strobed(trigger, line(found + CONFIRM))
-            if below[1] or not above[1]:
-                raise measure.MeasurementError(
-                    f"strobed readings at {below[0] * 1000:.2f} and {above[0] * 1000:.2f} mV "
-                    f"read {'high' if below[1] else 'low'} and {'high' if above[1] else 'low'}")
-            return found
-        except measure.MeasurementError as exc:
-            print(f"LD{trigger}: the DC readings disagree ({exc}), read by strobed decisions instead", file=sys.stderr)
-            # whichever reading was wrong, the trigger lies between these two, unless the wrong
-            # one is the lowest or the highest; then every point read brackets it
-            first_high = min(tap for tap, high in samples if high)
-            last_low = max(tap for tap, high in samples if not high)
-            start = max((tap for tap, high in samples if not high and tap < first_high), default=min(inputs))
-            stop = min((tap for tap, high in samples if high and tap > last_low), default=max(inputs))
-            try:
-                return self.strobed_trigger(trigger, line(start - STROBED_MARGIN), line(stop + STROBED_MARGIN),
-                                            resolution)
-            except OutOfRange:
-                return self.strobed_trigger(trigger, line(min(inputs) - STROBED_MARGIN),
-                                            line(max(inputs) + STROBED_MARGIN), resolution)
+            taps.append(reading[0])
+            if reading[1]:
+                high, top = middle, reading
+            else:
+                low, bottom = middle, reading
+        self.host_line[trigger] = host_line(hosts, taps)
+        return (bottom[0] + top[0]) / 2
 
     def strobed(self, trigger, vhost, settle=SETTLE, strobe=STROBE):
         """Tap voltage and output of one detector `settle` after a READY strobe, the host at vhost."""
@@ -305,28 +274,6 @@ class TrimBench:
                                       f"v(wr{index})[length(v(wr{index}))-1]")
         self.session.command("delete all")
         return tap, wr > self.vaux / 2
-
-    def strobed_trigger(self, trigger, low, high, resolution):
-        """Rising trigger bisected over strobed readings between host levels low and high.
-
-        A reading is taken `SETTLE` after the strobe, as a search decision is, so a detector
-        that has not decided by then reads low: at ss, 0 C that puts the trigger under 1 mV
-        high (a detector 5 mV over its trigger decides within 0.04 s there). Both ends must
-        read as expected, or this raises OutOfRange.
-        """
-        bottom, top = self.strobed(trigger, low), self.strobed(trigger, high)
-        if bottom[1] or not top[1]:
-            raise OutOfRange(
-                f"LD{trigger}: strobed readings at {bottom[0] * 1000:.1f} and {top[0] * 1000:.1f} mV "
-                f"read {'high' if bottom[1] else 'low'} and {'high' if top[1] else 'low'}, not low then high")
-        while top[0] - bottom[0] > resolution:
-            middle = (low + high) / 2
-            reading = self.strobed(trigger, middle)
-            if reading[1]:
-                high, top = middle, reading
-            else:
-                low, bottom = middle, reading
-        return (bottom[0] + top[0]) / 2
 
     def triggers(self, codes, vaux, span=WIDE, resolution=0.1e-3):
         """Rising triggers, in volts, with these codes, the half-LSB leg off and VAUX at vaux.
@@ -412,24 +359,6 @@ def host_line(hosts, taps):
     if slope <= 0:
         raise measure.MeasurementError("host line: the tap does not rise with the host")
     return lambda tap: (tap - offset) / slope
-
-
-def trip_point(inputs, outputs, level, edge="rise"):
-    """Input at which a swept output crosses level once, in the given direction.
-
-    The inputs must rise. A sweep with no such crossing, with a crossing the other way, or
-    with more than one crossing is garbled and raises.
-    """
-    inputs, outputs = measure.sweep(inputs, outputs)
-    if np.any(np.diff(inputs) <= 0):
-        raise measure.MeasurementError("the sweep inputs do not rise")
-    other = "fall" if edge == "rise" else "rise"
-    wanted = measure.crossings(inputs, outputs, level, edge)
-    unwanted = measure.crossings(inputs, outputs, level, other)
-    if len(wanted) != 1 or len(unwanted):
-        raise measure.MeasurementError(
-            f"expected one {edge} through {level}, found {len(wanted)} and {len(unwanted)} {other}")
-    return float(wanted[0])
 
 
 def finite(value):

@@ -4,36 +4,6 @@ import pytest
 from hiplux import measure, ngspice, trim
 
 
-RISING = ([0.20, 0.21, 0.22, 0.23], [0.0, 0.0, 1.3, 1.3])
-
-
-def test_rising_trip_is_interpolated():
-    assert trim.trip_point(*RISING, 0.65) == pytest.approx(0.215)
-    assert trim.trip_point([0.20, 0.21], [0.0, 1.3], 0.325) == pytest.approx(0.2025)
-
-
-def test_falling_trip():
-    assert trim.trip_point([0.20, 0.21, 0.22], [1.3, 1.3, 0.0], 0.65, "fall") == pytest.approx(0.215)
-
-
-def test_wrong_edge_fails():
-    with pytest.raises(measure.MeasurementError):
-        trim.trip_point(*RISING, 0.65, "fall")
-
-
-@pytest.mark.parametrize("inputs, outputs", [
-    ([0.20, 0.21, 0.22, 0.23], [0.0, 1.3, 0.0, 1.3]),
-    ([0.20, 0.21, 0.22, 0.23], [0.0, 0.0, 0.0, 0.0]),
-    ([0.20, 0.22, 0.21, 0.23], [0.0, 0.0, 1.3, 1.3]),
-    ([0.20, 0.21, 0.22], [0.0, 0.0, 1.3, 1.3]),
-    ([0.20, 0.21, 0.22, 0.23], [0.0, np.nan, 1.3, 1.3]),
-    ([], []),
-])
-def test_garbled_or_missing_sweeps_fail(inputs, outputs):
-    with pytest.raises(measure.MeasurementError):
-        trim.trip_point(inputs, outputs, 0.65)
-
-
 def test_figures_in_millivolts_with_the_worst_untrimmed():
     trimmed = {250: 0.2521, 310: 0.3080, 370: 0.3700, 420: 0.4230}
     untrimmed = {250: 0.2300, 310: 0.3400, 370: 0.3650, 420: 0.4200}
@@ -47,89 +17,44 @@ def test_figures_in_millivolts_with_the_worst_untrimmed():
 
 
 class FakeBench(trim.TrimBench):
-    """Ideal detectors behind the divider: each reads high above its trigger.
+    """Ideal detectors behind the divider, each read high above its trigger.
 
     The host's source resistance drops 4 mV under the divider's load, so a tap is not
-    TAP_FRACTION of the host level. DC points may read one call wrong, or all of them
-    `offset` from the strobed trigger.
+    TAP_FRACTION of the host level.
     """
 
-    def __init__(self, trips, wrong=None, offset=0.0):
+    def __init__(self, trips, garbled=False):
         self.trips = trips
-        self.wrong = wrong
-        self.offset = offset
-        self.calls = 0
+        self.garbled = garbled
         self.readings = []
         self.host_line = {}
 
-    @staticmethod
-    def tap(trigger, vhost):
-        return trim.TAP_FRACTION[trigger] * (vhost - 0.004)
-
-    def detector(self, trigger, vhost):
-        self.calls += 1
-        tap = self.tap(trigger, vhost)
-        return tap, (tap > self.trips[trigger] + self.offset) != (self.calls == self.wrong)
-
     def strobed(self, trigger, vhost):
-        tap = self.tap(trigger, vhost)
+        tap = trim.TAP_FRACTION[trigger] * (vhost - 0.004)
         self.readings.append(tap)
-        return tap, tap > self.trips[trigger]
+        return tap, tap > self.trips[trigger] and not self.garbled
 
 
 def test_bisection_finds_the_trigger():
     bench = FakeBench({250: 0.2463, 420: 0.4277})
     assert bench.trigger(250, trim.WIDE, 0.05e-3) == pytest.approx(0.2463, abs=0.05e-3)
     assert bench.trigger(420, trim.NEAR, 0.05e-3) == pytest.approx(0.4277, abs=0.05e-3)
+    assert bench.host_line[420](0.4277) == pytest.approx(0.4277 / 0.84 + 0.004, abs=1e-9)
 
 
 def test_trigger_outside_the_span_fails():
     with pytest.raises(trim.OutOfRange):
         FakeBench({310: 0.3300}).trigger(310, trim.NEAR, 0.1e-3)
+    with pytest.raises(trim.OutOfRange):
+        FakeBench({310: 0.2900}).trigger(310, trim.NEAR, 0.1e-3)
 
 
-class StrobedFakeBench(FakeBench):
-    """Strobed readings that never read high: garbled."""
-
-    def strobed(self, trigger, vhost):
-        tap = self.tap(trigger, vhost)
-        self.readings.append(tap)
-        return tap, False
+def test_a_detector_that_never_reads_high_fails():
+    with pytest.raises(trim.OutOfRange):
+        FakeBench({370: 0.3712}, garbled=True).trigger(370, trim.WIDE, 0.05e-3)
 
 
-def test_one_wrong_reading_is_read_again_by_strobed_decisions():
-    for wrong in range(3, 8):
-        bench = FakeBench({370: 0.3712}, wrong)
-        assert bench.trigger(370, trim.WIDE, 0.05e-3) == pytest.approx(0.3712, abs=0.05e-3)
-        assert min(bench.readings) < 0.3712 - trim.CONFIRM < 0.3712 + trim.CONFIRM < max(bench.readings)
-        with pytest.raises(trim.OutOfRange):
-            StrobedFakeBench({370: 0.3712}, wrong).trigger(370, trim.WIDE, 0.05e-3)
-
-
-@pytest.mark.parametrize("trip, wrong", [(0.3535, 12), (0.3805, 13)])
-def test_a_wrong_confirming_reading_beyond_the_bracket_is_read_again(trip, wrong):
-    # The trigger lies within CONFIRM of one end of the NEAR bracket, so that the confirming
-    # point (call 12 below, call 13 above) is the outermost point, and it reads wrong.
-    bench = FakeBench({370: trip}, wrong)
-    assert bench.trigger(370, trim.NEAR, 0.1e-3) == pytest.approx(trip, abs=0.1e-3)
-    assert bench.calls == 13
-
-
-def test_readings_that_agree_need_two_strobed_readings_only():
-    bench = FakeBench({370: 0.3712})
-    assert bench.trigger(370, trim.WIDE, 0.05e-3) == pytest.approx(0.3712, abs=0.05e-3)
-    assert len(bench.readings) == 2
-
-
-@pytest.mark.parametrize("offset", [-4e-3, 4e-3])
-def test_dc_points_that_agree_on_a_wrong_trigger_are_caught(offset):
-    # every DC point sits on a solution 4 mV off, above or below, and agrees with the rest
-    bench = FakeBench({420: 0.4116}, offset=offset)
-    assert bench.trigger(420, trim.NEAR, 0.1e-3) == pytest.approx(0.4116, abs=0.1e-3)
-    assert len(bench.readings) > 2
-
-
-# an ideal LD420 behind its tap, with every source that the trim bench drives
+# an ideal LD420 tripping at 0.4 V behind its tap, with every source that the trim bench drives
 TRIP = "\n".join(["* ideal LD420 behind its tap", "vaux vaux 0 1.3", "vhostref vhost 0 0.5",
                    "r1 vhost tap420 16k", "r2 tap420 0 84k",
                    "bwr3 wr3 0 v=0.65*(1+tanh((v(tap420)-0.4)*2000))", "rwr3 wr3 0 1meg"]
@@ -142,11 +67,12 @@ def test_strobed_readings_find_the_trigger(tmp_path):
     bench.levels = {name: 0.0 for name in trim.CONTROLS}
     bench.host_line = {}
     with trim.Session(TRIP, tmp_path, "trip") as bench.session:
-        assert bench.strobed_trigger(420, 0.45, 0.50, 0.1e-3) == pytest.approx(0.4, abs=0.1e-3)
+        assert bench.trigger(420, 0.02, 0.1e-3, center=0.41) == pytest.approx(0.4, abs=0.1e-3)
+        assert bench.host_line[420](0.4) == pytest.approx(0.4 / 0.84, abs=1e-5)
         with pytest.raises(trim.OutOfRange):
-            bench.strobed_trigger(420, 0.40, 0.45, 0.1e-3)
+            bench.trigger(420, 0.02, 0.1e-3, center=0.43)
         with pytest.raises(trim.OutOfRange):
-            bench.strobed_trigger(420, 0.50, 0.55, 0.1e-3)
+            bench.trigger(420, 0.02, 0.1e-3, center=0.37)
 
 
 RC = """* rc

@@ -197,14 +197,12 @@ detector's mean (step_spread_pct, from the steps 0 to 1, 7 to 8 and 14 to 15) an
 search decision at 5 mV of overdrive (decision_ms). The sampled runs leave these out.
 
 Each search decision starts with READY held low for 1 ms, which sets every detector's output
-low, and is read 1 s after READY rises. Each trigger is bisected over DC operating points,
-and then read twice more, 1 mV either side, the way a search decision is read (READY low for
-1 ms, the output 1 s later). At ss_cold an operating point that needs gmin or source stepping
-can land on a second solution that the circuit in time never reaches, and a bisection can agree
-with itself a few mV off (doc/failures/detector-dc-second-solution.md). Where the DC points or
-the strobed readings disagree, the trigger is bisected over strobed readings instead; one that
-has not decided 1 s after its strobe reads low, which can put such a trigger up to about 1 mV
-high at ss, 0 C.
+low, and is read 1 s after READY rises. Each trigger is bisected over readings taken the same
+way, each from its own strobe, to 0.1 mV. DC operating points are not used: at ss_cold one that
+needs gmin or source stepping can land on a second solution that the circuit in time never
+reaches, and a bisection over them agreed with itself 4 mV off
+(doc/failures/detector-dc-second-solution.md). A detector that has not decided 1 s after its
+strobe reads low, which can put a trigger up to about 1 mV high at ss, 0 C.
 
 The trim_drift bench searches once at 27 C and then measures the triggers with those codes at
 27, 0 and 70 C in the same ngspice process, VAUX at 1.3 V. The temperature is changed with

@@ -18,9 +18,16 @@ at VAUX and clears y, and every decision starts from there.
 The trim_drift run of the previous sign-off run also stopped, on a ValueError, where the one wrong
 point was the outermost point of the bisection, so that no low point lay under the first high one.
 
-Fix: each bisected trigger is now checked by two strobed readings 1 mV either side of it; where
-those or the DC points disagree, the trigger is bisected over strobed readings between the
-points that bracket it, or over every point read when the wrong one is the outermost. A strobed
-reading that has not decided by the end of its settle reads low, so at ss, 0 C such a trigger can
-read up to about 1 mV high (a detector 1 mV over its trigger decides in about 0.11 s there,
-schematic). The rising sweep and its flip-band reading are gone.
+Fix: the triggers are no longer bisected over DC points at all. Each reading is taken as a
+search decision is, READY low for 1 ms and the output read 1 s later, from its own strobe, so it
+cannot land on the second solution; at ss_cold such a reading costs about 1 s of CPU against
+about 1.7 s for a DC point that needs gmin stepping. A detector that has not decided by the end of
+its settle reads low, so at ss, 0 C a trigger can read up to about 1 mV high (a detector 1 mV
+over its trigger decides in about 0.11 s there, schematic). The rising sweep and its flip-band
+reading are gone.
+
+The host level for a given tap, as the decision time needs for its reading 5 mV over a trigger,
+now comes from a straight line fitted to the taps read. TAP_FRACTION alone put that reading
+about 3 mV low in the bank's own bench, where the host's 10 kOhm dropped 4 mV under four 5 MOhm
+bench dividers, so the decision times printed before were taken at about 1.6 mV of overdrive.
+The bench dividers are now 20 MOhm each, together the 5 MOhm load of cal_divider.
