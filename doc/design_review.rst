@@ -218,7 +218,7 @@ redesign took up.
        compared with an nfet_01v8_lvt reference at zero gate-source voltage, so the
        threshold difference and one size ratio set it. Taller stacks, flat at tt, failed at
        ss, 0 C (detector stack failure note). The drift is still about 0.4 to 1.0 mV/K
-       (``trim_drift`` run by hand on f405284: 22.5 mV low at 0 C, 46.8 mV high at 70 C),
+       (``trim_drift`` in the sign-off run of 3700226: 22.3 mV low at 0 C, 46.7 mV high at 70 C),
        so this stays open.
      - ``trim_drift`` searches at 27 C and sweeps at 0 and 70 C (row ``trigger_drift``,
        open).
@@ -231,9 +231,9 @@ redesign took up.
        the reference units carry four times the first design's current, and READY is a
        strobe: held low before each decision, it sets x high and the starved stage's output
        low, so every decision starts from the same side. On the extracted bank a detector
-       5 mV over its trigger decides in 18.5 ms at tt, 27 C and in @SS_DEC@ at ss, 0 C (trim
-       bench of signoff/detector_bank.toml run by hand on f405284), not the 10 ms asked for,
-       so the search waits 1 s a decision. No regenerative latch is built.
+       5 mV over its trigger decides in 16 ms at tt, 27 C and in 0.13 s at ss, 0 C (trim
+       bench of signoff/detector_bank.toml in the sign-off run of 3700226), not the 10 ms asked
+       for at ss, 0 C, so the search waits 1 s a decision. No regenerative latch is built.
      - The ``trim`` bench of signoff/detector_bank.toml prints ``decision_ms``
        (``calibration_wait`` on the pending list).
    * - R25
@@ -243,10 +243,10 @@ redesign took up.
        input side, bit 3 on its output side), with leg counts (15, 2 and 8 reference units,
        13 and 3 input units, 10 and 12 output units) that keep every step of the 15 within
        25 to 36% of the mean on the schematic, where the first counts left two steps about
-       60% over it. The extracted bank's LSB is 8.4 mV at tt and @SS_LSB@ at ss_cold, and
-       the steps 0 to 1, 7 to 8 and 14 to 15 are within 21% of the mean at tt and @SS_SPREAD@
-       at ss_cold (trim bench of signoff/detector_bank.toml, nominal sample, run by hand on
-       f405284). The corner spread of the two-device stacks, up to about 60 mV either side
+       60% over it. The extracted bank's LSB is 8.4 mV at tt, 7.6 mV at ss_cold and
+       9.7 mV at ff_hot, and the steps 0 to 1, 7 to 8 and 14 to 15 are within 22% of
+       the mean (trim bench of signoff/detector_bank.toml, nominal sample, in the sign-off run
+       of 3700226). The corner spread of the two-device stacks, up to about 60 mV either side
        of tt, needs that LSB to stay inside 16 codes, so the 7 mV goal is not met.
      - ``trim`` prints ``lsb_mv``, ``step_spread_pct`` and the untrimmed error
        (``detector_trim_step`` on the pending list).
@@ -254,7 +254,7 @@ redesign took up.
      - 354 devices and 7,089 um2 of gate, single-finger W=200 devices, widths no array can
        draw, no reason beside any device.
      - blocks the drawn bank
-     - 261 devices after merging (LVS run by hand on f405284), every one built from unit fingers (W the finger, m the
+     - 261 devices after merging (LVS in the sign-off run of 3700226), every one built from unit fingers (W the finger, m the
        count) with its reason beside it; each cascode has four fingers as wide as two
        reference units. The drawn bank measures 48,137 um2.
      - ``signoff run signoff/detector_bank.toml``: DRC in KLayout and Magic, LVS, and the

@@ -76,75 +76,61 @@ bank runs on its extraction (capacitance only).
 
 ## Results
 
-The detector bank has been redesigned and drawn since the last complete sign-off run. A
-sign-off run of e6ba49c (`.ci/run` in a fresh clone, eight cores, every bench on the extracted
-bank) was still running after 78 minutes, past the 60-minute limit, and had not finished when
-this was written. What it had printed by then, all on the extracted bank (each trigger row is
-missed in one sample of 16 at its corner, and every other sample is within 10 mV):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Efficiency at 1 uW (efficiency.eff_pct), at least 35% at tt and 25% at each corner | 42.0% | -11.2% (missed) | 37.2% |
-| Tracking error (efficiency.track_mv) and region read against the region of mean VPD | -7 mV | +57 mV, region 3 against 5 | +35 mV |
-| Worst trimmed error over 16 samples, limit 10 mV | -10.8 mV (sample 4, LD370; missed) | -10.1 mV (sample 6; missed) | -8.6 mV |
-| Largest untrimmed error over 16 samples (printed) | 15.2 mV | 53.6 mV | 77.0 mV |
-| Always-on draw and standby (alwayson), bank share | 5.99 nW, 1.70 nA | not run | 34.1 and 36.4 nW, 3.95 nA |
-| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | 5.29 ms | 11.55 ms | no VH, VAUX 1.19 V at 30 ms |
-| WR2 edges on the light ramp (ramp.wr2_changes), exactly 1 (own) | 0 | 1 | 0 |
-
-At ss_cold the harvester read region 3 with VPD near 0.52 V: after READY rises at the main
-enable, the cold reference's few pA need milliseconds to carry LD370 and LD420 across, so the
-short efficiency window runs on too high a gain. Both misses, and the trigger rows' cause, are
-in doc/failures/detector-trim-margin.md; they are regressions of rows the old bank met and are
-not on the pending list. The drawn bank passes DRC in KLayout and Magic and LVS, and measures
-32,990 um2 (run by hand on e6ba49c).
-
-Bank figures on the extracted layout, nominal sample, from the trim bench of
-signoff/detector_bank.toml and trim_drift, run by hand on the working tree just before e6ba49c
-(the strobe then held x only, and the hysteresis unit was 4/1):
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Worst trimmed error (trim.err_worst_mv), limit 10 mV | -3.5 mV | the search then ran to code 15 (fixed in e6ba49c) | -4.5 mV |
-| Untrimmed error at mid-scale (trim.untrimmed_mv) | 6.1 mV | 42.5 mV | 69.2 mV |
-| Mean trim step (trim.lsb_mv) | 8.4 mV | 7.7 mV | 9.7 mV |
-| Largest single-step deviation (trim.step_spread_pct) | 37% | 38% | 37% |
-| Decision at 5 mV of overdrive after the strobe | 34 ms | 0.45 s | not measured |
-| Worst error at 0 and 70 C after a trim at 27 C (trim_drift.drift_err_mv), limit 10 mV (own) | +34.2 mV (-26.0 at 0 C) | | |
-
-The figures in the next table are from the sign-off run of a40921e, with the old detector bank
-on its schematic, and are kept until a complete run of the new bank replaces them. Rows marked
-(own) are the project's own; the others are the specification's. A full run leaves every figure
-in build/signoff/hiplux/spec/table.md.
+All figures here are from the sign-off run of 3700226: `.ci/run` in a fresh clone with
+../shared beside it and an empty HOME, eight cores, 43.8 minutes. Every bench ran on the
+extracted detector bank (capacitance only); the other blocks are schematics, so the sign-off
+tool marks those rows "on the schematic". `signoff run
+signoff/hiplux.toml` ended SIGNOFF OPEN, every row that failed being on the pending list, and
+`signoff run signoff/detector_bank.toml` ended SIGNOFF PASS. Rows marked (own) are the project's
+own; the others are the specification's. A full run leaves every figure in
+build/signoff/hiplux/spec/table.md.
 
 | Row (figure) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Efficiency at 1 uW, one whole aux cycle (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 60.6% | 35.1% | 36.5% |
-| Mean VPD and maximum-power point (efficiency) | printed | 0.392, 0.395 V | 0.482, 0.465 V | 0.323, 0.290 V |
-| Tracking error (efficiency.track_mv) | within 30 mV (own) | -3 mV | +18 mV | +33 mV |
-| VPD ripple (efficiency.vpd_ripple_mv) | at most 40 mV (own) | 81 mV | 104 mV | 76 mV |
-| Region read and region of mean VPD (efficiency.region_error) | equal (own) | 5 and 4 | 5 and 5 | 3 and 3 |
-| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 5.30 ms | 11.52 ms | no VH in 30 ms (VAUX 1.07 V) |
-| Cold start, 100 nW, open circuit 0.30 V | printed | 6.36 ms | no VH in 30 ms (VAUX 1.30 V) | no VH in 30 ms (VAUX 0.75 V) |
-| Cold start, 20 nW, open circuit 0.35 V | stretch, 30 ms | 29.09 ms | no VH in 30 ms (VAUX 1.33 V) | no VH in 30 ms (VAUX 0.53 V) |
-| Aux-only cold start, VH time and tracking (auxstart.track_mv) | tracking within 30 mV (own) | VH at 5.30 ms, -0 mV | VH at 11.53 ms, +48 mV | no VH in 30 ms, -6 mV |
-| LD250 error after trim, worst of 16 (trim.err250_mv) | within 10 mV | -4.4 mV | -4.2 mV | -4.2 mV |
-| LD310 error after trim, worst of 16 (trim.err310_mv) | within 10 mV | -4.5 mV | +5.5 mV | -3.9 mV |
-| LD370 error after trim, worst of 16 (trim.err370_mv) | within 10 mV | +3.9 mV | -5.9 mV | -5.3 mV |
-| LD420 error after trim, worst of 16 (trim.err420_mv) | within 10 mV | -4.9 mV | -6.0 mV | -5.7 mV |
-| Largest untrimmed error, worst of 16 (trim.untrimmed_mv) | printed | 9 mV | 42 mV | 71 mV |
-| Always-on draw, VAUX 1.3 V, VPD 0.42 V (alwayson.p_nw) | at most 10 nW at tt | 4.26 nW | not run | 48.41 nW |
-| Standby with control and latches (alwayson.standby_nw) | at most 13 nW at ff_hot (own) | 4.3 nW | not run | 50.7 nW |
-| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.80 V | 1.88 V | 1.66 V |
+| Efficiency at 1 uW, one whole aux cycle (efficiency.eff_pct) | at least 35% at tt, 25% at each corner | 60.5% | 35.5% | 36.1% |
+| Mean VPD and maximum-power point (efficiency) | printed | 0.392, 0.395 V | 0.475, 0.465 V | 0.324, 0.290 V |
+| Tracking error (efficiency.track_mv) | within 30 mV (own) | -2 mV | +11 mV | +34 mV |
+| VPD ripple (efficiency.vpd_ripple_mv) | at most 40 mV (own) | 83 mV | 103 mV | 79 mV |
+| Region read and region of mean VPD (efficiency.region_error) | equal (own) | 5 and 4 | 4 and 5 | 3 and 3 |
+| Cold start, 100 nW, open circuit 0.35 V (coldstart.t_vh_ms) | at most 30 ms | 5.33 ms | 11.60 ms | no VH in 30 ms (VAUX 1.07 V) |
+| Cold start, 100 nW, open circuit 0.30 V | printed | 6.40 ms | no VH in 30 ms (VAUX 1.30 V) | no VH in 30 ms (VAUX 0.80 V) |
+| Cold start, 20 nW, open circuit 0.35 V | stretch, 30 ms | 28.96 ms | no VH in 30 ms (VAUX 1.32 V) | no VH in 30 ms (VAUX 0.52 V) |
+| Aux-only cold start, VH time and tracking (auxstart.track_mv) | tracking within 30 mV (own) | VH at 5.33 ms, -0 mV | VH at 11.61 ms, +48 mV | no VH in 30 ms, -6 mV |
+| LD250 error after trim, worst of 16 (trim.err250_mv) | within 10 mV | -6.1 mV | -3.1 mV | -5.9 mV |
+| LD310 error after trim, worst of 16 (trim.err310_mv) | within 10 mV | -5.3 mV | -5.1 mV | +6.0 mV |
+| LD370 error after trim, worst of 16 (trim.err370_mv) | within 10 mV | +4.1 mV | -7.1 mV | +5.8 mV |
+| LD420 error after trim, worst of 16 (trim.err420_mv) | within 10 mV | -6.4 mV | -7.7 mV | -6.2 mV |
+| Largest untrimmed error, worst of 16 (trim.untrimmed_mv) | printed | 11 mV | 49 mV | 78 mV |
+| Always-on draw, VAUX 1.3 V, VPD 0.42 V (alwayson.p_nw) | at most 10 nW at tt | 4.29 nW | not run | 46.84 nW |
+| Standby with control and latches (alwayson.standby_nw) | at most 13 nW at ff_hot (own) | 4.3 nW | not run | 49.1 nW |
+| Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.78 V | 1.88 V | 1.67 V |
 | Main-enable clears in dim cycles and in a brown-out (latch) | 0 and at least 1 (own) | 0 and 1 | 0 and 1 | 0 and 1 |
 | Brown-out level under the dim VL, falling (vlvh_levels.min_margin_v) | at least 0.1 V (own) | 0.160 V | 0.140 V | 0.220 V |
 | WR2 edges and main-enable clears on the light ramp (ramp) | exactly 1 and 0 (own) | 0 and 0 | 0 and 0 | 0 and 0 |
 | Bench photodiode against the kit device (photodiode.error_pct) | at most 1% (own) | 0.05% | 0.12% | 0.07% |
 
-The search picked code 8 for every detector at tt, codes 11 to 13 at ss_cold and codes 4 to 1
-(LD250 to LD420) at ff_hot. The model, the calibration logic and its flow are not built yet,
-so their rows have no figure. Rows not yet met, and every part of the specification not built
-yet, are listed with their figure or reason in `signoff/pending`, which CI prints.
+The search picked codes 7, 8, 8 and 8 (LD250 to LD420) at tt, 12, 13, 14 and 14 at ss_cold and
+3, 2, 2 and 0 at ff_hot in the efficiency runs. Trim errors and the untrimmed error are the worst
+of 16 mismatch samples at each corner. The model, the calibration logic and its flow are not
+built yet, so their rows have no figure. Rows not yet met, and every part of the specification
+not built yet, are listed with their figure or reason in `signoff/pending`, which CI prints.
+
+The drawn bank alone, from the trim bench of signoff/detector_bank.toml in the same run
+(extracted, nominal sample, bench dividers in place of cal_divider; the step spread is read from
+the steps 0 to 1, 7 to 8 and 14 to 15):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Worst trimmed error (trim.err_worst_mv), limit 10 mV | +3.9 mV | +2.2 mV | -5.0 mV |
+| Untrimmed error at mid-scale (trim.untrimmed_mv) | 5.4 mV | 46.4 mV | 71.6 mV |
+| Mean trim step (trim.lsb_mv) | 8.41 mV | 7.59 mV | 9.67 mV |
+| Largest deviation of the steps 0 to 1, 7 to 8 and 14 to 15 from the mean (trim.step_spread_pct) | 21% | 21% | 22% |
+| Decision at 5 mV of overdrive after the strobe (trim.decision_ms) | 16.0 ms | 128.5 ms | 1.3 ms |
+
+The drawn bank passes DRC in KLayout and Magic with zero errors and LVS (261 devices), measures
+48,137 um2, and its planted layout fault is caught by LVS. After one trim at 27 C, trim_drift
+finds the triggers up to 22.3 mV low at 0 C and 46.7 mV high at 70 C at tt (row trigger_drift,
+missed and on the pending list).
 
 ## Running it
 
@@ -171,23 +157,24 @@ sign-off run named under Results.
 
 | Bench | Kind | What it runs | Runs | CPU minutes each |
 |---|---|---|---|---|
-| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V over one whole aux cycle at least 1 ms after the main enable | 3 | 8.5 to 21.6 |
-| coldstart | command | photodiode sized by open-circuit voltage, dim VL by DC sweep, harvester from 0 V until ABOVE_VH with VAUX at the dim VL, or 30 ms | 9 | 2.4 to 13.2 |
-| auxstart | command | aux converter with the always-on blocks and control as load, from 0 V until VH or 30 ms | 3 | 1.2 to 10.1 |
-| auxmax | command | harvester at 10 uW through the first VH crossing and the first bright aux cycle | 3 | 2.3 to 16.0 |
-| trim | command | SAR search on detector_bank and cal_divider with a READY strobe before each decision, then each trigger by DC bisection; in signoff/detector_bank.toml the bank alone on bench dividers, with the triggers at codes 0, 1, 7, 8, 14 and 15 and the decision time | 48 and 3 | 0.5 to 1.6 with the old bank; see below |
-| trim_drift | command | SAR search at 27 C, then each trigger with those codes at 27, 0 and 70 C, VAUX 1.3 V, tt only | 1 | 5.9 on the extracted bank, run by hand |
-| alwayson | deck | always-on blocks and control at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 2 | 0.2 |
+| efficiency | command | photodiode sizing, trim search, then the harvester at 1 uW from 0 V over one whole aux cycle at least 1 ms after the main enable | 3 | 11.7 to 25.6 |
+| coldstart | command | photodiode sized by open-circuit voltage, dim VL by DC sweep, harvester from 0 V until ABOVE_VH with VAUX at the dim VL, or 30 ms | 9 | 2.3 to 18.8 |
+| auxstart | command | aux converter with the always-on blocks and control as load, from 0 V until VH or 30 ms | 3 | 1.6 to 10.7 |
+| auxmax | command | harvester at 10 uW through the first VH crossing and the first bright aux cycle | 3 | 2.8 to 18.6 |
+| trim | command | SAR search on detector_bank and cal_divider with a READY strobe before each decision, then each trigger bisected over strobed readings; in signoff/detector_bank.toml the bank alone on bench dividers, with the triggers at codes 0, 1, 7, 8, 14 and 15 and the decision time | 48 and 3 | 1.6 to 2.6 (48); 17.0 to 18.0 (3) |
+| trim_drift | command | SAR search at 27 C, then each trigger with those codes at 27, 0 and 70 C, VAUX 1.3 V, tt only | 1 | 3.6 |
+| alwayson | deck | always-on blocks and control at VAUX 1.3 V, VPD 0.42 V, then a VPD sweep | 2 | 0.3 |
 | latch | deck + post | control and vlvh_detector through two dim aux cycles and a brown-out | 3 | 0.1 |
-| vlvh_levels | deck + post | DC sweeps of vlvh_detector up and down, dim then bright | 3 | 0.4 to 0.5 |
-| ramp | deck + post | detectors, rail detectors and control on a 3 mV/ms VPD fall through LD370 | 3 | 0.4 to 0.5 |
+| vlvh_levels | deck + post | DC sweeps of vlvh_detector up and down, dim then bright | 3 | 0.4 |
+| ramp | deck + post | detectors, rail detectors and control on a 3 mV/ms VPD fall through LD370 | 3 | 0.5 to 0.6 |
 | photodiode | deck | DC sweep of the bench photodiode against the kit device | 3 | under 0.1 |
 
 Each run is one ngspice thread, and its minutes are read as the time from its start to its
-end in that run, so on a loaded machine they are about its CPU minutes. The whole `.ci/run`
-took 30.4 minutes on eight cores; the longest single runs are the efficiency run at ss_cold
-(21.6 minutes), the aux-rail run at ss_cold (16.0 minutes) and the 30 ms cold start at ff_hot
-that does not reach VH (13.2 minutes).
+end in the sign-off run of 3700226, so on a loaded machine they are about its CPU minutes. The
+two configurations run side by side; the whole `.ci/run` took 43.8 minutes on eight cores. The
+longest single runs are the efficiency run at ss_cold (25.6 minutes), the 30 ms cold start at
+ff_hot that does not reach VH (18.8 minutes) and the aux-rail run at ss_cold (18.6 minutes),
+which the tool started only after the trim runs.
 
 The trim bench also prints the worst trimmed error with its sign (err_worst_mv). In the drawn
 bank's own configuration, signoff/detector_bank.toml, it runs on the extracted bank alone, with
