@@ -242,8 +242,8 @@ redesign took up.
      - Four multiplicative legs (bits 0 and 2 on the reference, bit 1 on the mirror's
        input side, bit 3 on its output side), with leg counts (15, 2 and 8 reference units,
        13 and 3 input units, 10 and 12 output units) that keep every step of the 15 within
-       25 to 36% of the mean on the schematic, where the first counts left two steps about
-       60% over it. The extracted bank's LSB is 8.4 mV at tt, 7.6 mV at ss_cold and
+       25 to 36% of the mean on the schematic (run by hand on the sizes of f405284), where
+       the first counts left two steps about 60% over it. The extracted bank's LSB is 8.4 mV at tt, 7.6 mV at ss_cold and
        9.7 mV at ff_hot, and the steps 0 to 1, 7 to 8 and 14 to 15 are within 22% of
        the mean (trim bench of signoff/detector_bank.toml, nominal sample, in the sign-off run
        of 3700226). The corner spread of the two-device stacks, up to about 60 mV either side

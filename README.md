@@ -56,7 +56,7 @@ input, so the trigger does not move with VAUX. The mirror is built from pfet_01v
 13 on its input side plus 3 while bit 1 is clear, 10 on its output side plus 12 while bit 3 is
 set. The 4-bit trim thus scales currents by factors whose logarithms are close to binary
 weighted, each bit on its own devices; these leg counts keep every step within about a third of
-the mean step on the schematic, where the first counts (18, 2 and 10 on the reference, 12 and 3
+the mean step on the schematic (run by hand on the sizes of f405284), where the first counts (18, 2 and 10 on the reference, 12 and 3
 on the input side, 8 and 10 on the output side) left the steps 5 to 6 and 13 to 14 about 60%
 over it (doc/failures/detector-trim-margin.md). A half-LSB reference leg is off only during
 the search. A narrow extra input device, switched in while WR is high, gives a
@@ -189,7 +189,13 @@ way, each from its own strobe, to 0.1 mV. DC operating points are not used: at s
 needs gmin or source stepping can land on a second solution that the circuit in time never
 reaches, and a bisection over them agreed with itself 4 mV off
 (doc/failures/detector-dc-second-solution.md). A detector that has not decided 1 s after its
-strobe reads low, which can put a trigger up to about 1 mV high at ss, 0 C.
+strobe reads low, which can put a trigger up to about 1 mV high at ss, 0 C. The locked limits
+describe the trigger as found by a DC sweep; this bench departs from that. Where DC points do
+agree, the two readings match: on the nominal bank at tt, LD250 at code 7 reads 246.25 mV both
+ways, and LD420 at code 8 reads 423.99 mV by DC bisection and 423.95 mV strobed (DC by hand on
+21977ef, strobed in the sign-off run of 3700226). At ss_cold, in mismatch sample 1 of the bank
+with the earlier leg counts (by hand, on the working tree before f405284), LD420 at code 13 read
+411.57 mV by a DC bisection over the wide span and 411.88 mV strobed.
 
 The trim_drift bench searches once at 27 C and then measures the triggers with those codes at
 27, 0 and 70 C in the same ngspice process, VAUX at 1.3 V. The temperature is changed with

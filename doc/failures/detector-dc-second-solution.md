@@ -1,7 +1,8 @@
 # trim: DC points on the four-times bank at ss_cold agree on a wrong trigger
 
 With every reference and stack branch of the bank made four times wider, the trim bench at
-ss_cold (extracted bank, mismatch sample 1) gave LD420 at code 13 a trigger of 407.84 mV, with
+ss_cold (extracted bank, mismatch sample 1, run by hand on the working tree before f405284,
+with the earlier leg counts) gave LD420 at code 13 a trigger of 407.84 mV, with
 every DC point of its bisection and both confirming points in agreement. The same deck, bisected
 over the wide span instead of the near one, gave 411.57 mV, and strobed readings (READY low for
 1 ms, then read 1 s later, as a search decision is read) gave 411.88 mV. The nominal bank at

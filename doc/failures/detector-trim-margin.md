@@ -41,12 +41,13 @@ for LD250 to LD420), which put the triggers back near their targets and midway b
 and ff, 70 C. Four-times-wider stacks had put every trigger about 20 mV low at tt: the wide
 fingers do not scale like the extra fingers of the first check. Mirror units twice as wide
 (4/4) were tried as well and dropped: a detector 5 mV over its trigger at ss, 0 C then had not
-decided after 300 ms, against 37 ms with the 2/4 units (schematic).
+decided after 300 ms, against 37 ms with the 2/4 units (schematic, run by hand on scratch
+netlists).
 
 The leg counts were changed too. With 18, 2 and 10 reference units, 12 and 3 mirror input units
 and 8 and 10 output units, the step from code 5 to 6 and from 13 to 14 (bit 1 set, bit 0
 cleared while bit 2 is set) was about 60% over the mean step at every corner on the schematic,
 because a reference leg's share shrinks as the other reference leg is switched in. Counts of
 15, 2 and 8 on the reference, 13 and 3 on the input side and 10 and 12 on the output side keep
-every step within 25 to 36% of the mean at ss, 0 C, tt and ff, 70 C (schematic, codes 0 to 15),
-with the same mean step.
+every step within 25 to 36% of the mean at ss, 0 C, tt and ff, 70 C (schematic, codes 0 to 15,
+DC sweeps of the bank run by hand on the sizes of f405284), with the same mean step.
