@@ -218,7 +218,8 @@ redesign took up.
        compared with an nfet_01v8_lvt reference at zero gate-source voltage, so the
        threshold difference and one size ratio set it. Taller stacks, flat at tt, failed at
        ss, 0 C (detector stack failure note). The drift is still about 0.4 to 1.0 mV/K
-       (``trim_drift`` in the sign-off run of 3700226: 22.3 mV low at 0 C, 46.7 mV high at 70 C),
+       (``trim_drift``, extracted bank, in the sign-off run of 3700226: 22.3 mV low at 0 C,
+       46.7 mV high at 70 C),
        so this stays open.
      - ``trim_drift`` searches at 27 C and sweeps at 0 and 70 C (row ``trigger_drift``,
        open).
@@ -227,7 +228,8 @@ redesign took up.
        node carried a W=80 cascode drain.
      - blocks the logic's co-simulation
      - The comparison node carries four 16/0.5 cascode fingers and the mirror's 2/4 output
-       fingers (twice as wide, they slowed a decision at ss, 0 C from 37 ms to over 300 ms),
+       fingers (twice as wide, they slowed a decision at ss, 0 C from 37 ms to over 300 ms on
+       the schematic, run by hand),
        the reference units carry four times the first design's current, and READY is a
        strobe: held low before each decision, it sets x high and the starved stage's output
        low, so every decision starts from the same side. On the extracted bank a detector
@@ -256,7 +258,7 @@ redesign took up.
      - blocks the drawn bank
      - 261 devices after merging (LVS in the sign-off run of 3700226), every one built from unit fingers (W the finger, m the
        count) with its reason beside it; each cascode has four fingers as wide as two
-       reference units. The drawn bank measures 48,137 um2.
+       reference units. The drawn bank measures 48,137 um2 (sign-off run of 3700226).
      - ``signoff run signoff/detector_bank.toml``: DRC in KLayout and Magic, LVS, and the
        trigger row on the extracted bank.
    * - R27

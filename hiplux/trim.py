@@ -24,8 +24,9 @@ HOST_RESISTANCE = 10e3
 BENCH_DIVIDER = 20e6
 WIDTH = 4
 # Each decision waits this long after its strobe. At ss and 0 C the extracted bank takes about
-# 0.12 s to carry a detector across on 5 mV of overdrive, and the schematic 0.11 s on 1 mV; a
-# decision that has not settled reads low, which errs by about 1 mV at most next to a boundary.
+# 0.13 s to carry a detector across on 5 mV of overdrive (sign-off run of 3700226), and the
+# schematic 0.11 s on 1 mV (by hand); a decision that has not settled reads low, which errs by
+# about 1 mV at most next to a boundary.
 SETTLE = 1.0
 # READY low holds every comparison node at VAUX: the strobe that starts each decision from the
 # same side, so that a node left low by the last trial code need not climb back on pA.

@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 from hiplux import measure, ngspice, trim
@@ -26,12 +25,10 @@ class FakeBench(trim.TrimBench):
     def __init__(self, trips, garbled=False):
         self.trips = trips
         self.garbled = garbled
-        self.readings = []
         self.host_line = {}
 
     def strobed(self, trigger, vhost):
         tap = trim.TAP_FRACTION[trigger] * (vhost - 0.004)
-        self.readings.append(tap)
         return tap, tap > self.trips[trigger] and not self.garbled
 
 

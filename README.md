@@ -191,10 +191,10 @@ reaches, and a bisection over them agreed with itself 4 mV off
 (doc/failures/detector-dc-second-solution.md). A detector that has not decided 1 s after its
 strobe reads low, which can put a trigger up to about 1 mV high at ss, 0 C. The locked limits
 describe the trigger as found by a DC sweep; this bench departs from that. Where DC points do
-agree, the two readings match: on the nominal bank at tt, LD250 at code 7 reads 246.25 mV both
+agree, the two readings match: on the extracted nominal bank at tt, LD250 at code 7 reads 246.25 mV both
 ways, and LD420 at code 8 reads 423.99 mV by DC bisection and 423.95 mV strobed (DC by hand on
-21977ef, strobed in the sign-off run of 3700226). At ss_cold, in mismatch sample 1 of the bank
-with the earlier leg counts (by hand, on the working tree before f405284), LD420 at code 13 read
+21977ef, strobed in the sign-off run of 3700226). At ss_cold, in mismatch sample 1 of the extracted
+bank with the earlier leg counts (by hand, on the working tree before f405284), LD420 at code 13 read
 411.57 mV by a DC bisection over the wide span and 411.88 mV strobed.
 
 The trim_drift bench searches once at 27 C and then measures the triggers with those codes at

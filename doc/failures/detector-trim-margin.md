@@ -38,8 +38,8 @@ Every reference unit, cascode finger and stack finger is now wider rather than m
 so that the drawn rows keep their length: reference units 8/0.5 (four times), cascode fingers
 16/0.5 (four times), and stack fingers about three times as wide (11.4, 10, 10.1 and 10.8 um
 for LD250 to LD420), which put the triggers back near their targets and midway between ss, 0 C
-and ff, 70 C. Four-times-wider stacks had put every trigger about 20 mV low at tt: the wide
-fingers do not scale like the extra fingers of the first check. Mirror units twice as wide
+and ff, 70 C. Four-times-wider stacks had put every trigger about 20 mV low at tt (schematic,
+DC sweeps run by hand): the wide fingers do not scale like the extra fingers of the first check. Mirror units twice as wide
 (4/4) were tried as well and dropped: a detector 5 mV over its trigger at ss, 0 C then had not
 decided after 300 ms, against 37 ms with the 2/4 units (schematic, run by hand on scratch
 netlists).
