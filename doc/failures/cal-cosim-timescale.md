@@ -14,6 +14,6 @@ edges.
 
 The wrapper (`rtl/cal_logic_cosim.sv`) now sets `timescale 1ns / 1ps`. `hiplux/cosim.py`
 writes the port lists from the top bit down and gives the adc_bridge one threshold (VLOG/2).
-The smoke decks in `build/dev_cosim/smoke` then show READY high 10 ns after time zero, 8888
+Two logic-only smoke runs by hand (bench sources in place of every analog block, 100 kHz clock, working tree before d543b88; their decks are not committed) then showed READY high 10 ns after time zero, 8888
 loaded, DIM over 16 cycles, 518 cycles a step, and codes 15 with WR held high and 0 with WR
 held low.
