@@ -2,9 +2,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists schematics layout picture unit efficiency check signoff crossing crossing-blocks crossing-harvester clean
+.PHONY: all deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester clean
 
-all: netlists layout
+all: netlists layout models cosim-logic
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,22 @@ schematics:
 
 layout: build/layout/detector_bank.gds
 
+# the averaged model's modules for ngspice
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+models: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the calibration logic as Icarus runs it inside ngspice (d_cosim)
+cosim-logic: build/logic/cal_logic_cosim.vvp
+
+build/logic/cal_logic_cosim.vvp: rtl/cal_logic.sv rtl/cal_logic_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s cal_logic_cosim -o $@ $^
+
 build/layout/detector_bank.gds: layout/detector_bank.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/detector_bank.tcl
 
@@ -38,10 +54,17 @@ unit: deps
 efficiency: deps netlists
 	signoff sim signoff/hiplux.toml efficiency --corner tt
 
+# the calibration logic's Icarus benches, and the stock flow on its own
+logic:
+	python3 benches/logic.py
+
+logic-flow:
+	python3 benches/flow.py
+
 # both configurations run side by side, the bank's filling the cores that the harvester's
 # last long runs leave idle; its report is printed after the harvester's, and the worse exit
 # code stands
-signoff: netlists layout
+signoff: netlists layout models cosim-logic
 	mkdir -p build
 	status=0; \
 	signoff run signoff/detector_bank.toml > build/signoff-detector_bank.out 2>&1 & bank=$$!; \

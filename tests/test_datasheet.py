@@ -1,0 +1,83 @@
+import pytest
+
+from hiplux import datasheet
+from hiplux.measure import MeasurementError
+
+EFFICIENCY = {"name": "eff", "about": "Efficiency", "min": 25, "unit": "%"}
+RIPPLE = {"name": "ripple", "about": "Ripple", "max": 40, "unit": "mV"}
+TRACKING = {"name": "track", "about": "Tracking", "min": -30, "max": 30, "unit": "mV"}
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_read_values(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                           "eff,tt,60.5,%,schematic\neff,ss_cold sample 3,35.5,%,extracted\n")
+    values = datasheet.read_values(path)
+    assert values == [("eff", "tt", 60.5, "%", "schematic"),
+                      ("eff", "ss_cold", 35.5, "%", "extracted")]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "row,where,value\neff,tt,1\n",
+    "row,where,value,unit,netlist\neff,tt,fast,%,schematic\n",
+    "row,where,value,unit,netlist\neff,tt,nan,%,schematic\n",
+    "row,where,value,unit,netlist\neff,tt,1,%\n",
+    "row,where,value,unit,netlist\n",
+])
+def test_garbled_values_fail(tmp_path, text):
+    with pytest.raises(MeasurementError):
+        datasheet.read_values(write(tmp_path, text))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_worst_in_both_orders():
+    assert datasheet.worst([60.0, 30.0], EFFICIENCY) == 30.0
+    assert datasheet.worst([30.0, 60.0], EFFICIENCY) == 30.0
+    assert datasheet.worst([20.0, 80.0], RIPPLE) == 80.0
+    assert datasheet.worst([80.0, 20.0], RIPPLE) == 80.0
+    # the sign matters: -25 is nearer the lower limit than 20 is to the upper
+    assert datasheet.worst([20.0, -25.0], TRACKING) == -25.0
+    assert datasheet.worst([-25.0, 20.0], TRACKING) == -25.0
+
+
+def test_margin_sign():
+    assert datasheet.margin(20.0, EFFICIENCY) == -5.0
+    assert datasheet.margin(50.0, RIPPLE) == -10.0
+    assert datasheet.margin(10.0, RIPPLE) == 30.0
+    assert datasheet.margin(1.0, {"name": "printed"}) is None
+
+
+def test_table_marks_misses_and_missing_corners():
+    values = [("eff", "tt", 60.5, "%", "schematic"), ("eff", "ss_cold", 20.0, "%", "schematic"),
+              ("eff", "ff_hot", 36.1, "%", "schematic"), ("ripple", "tt", 30.0, "mV", "extracted")]
+    rows = {"eff": EFFICIENCY, "ripple": RIPPLE}
+    text = datasheet.table(values, rows, pending={"eff"})
+    lines = text.splitlines()
+    assert "| 60.5 | 20 | 36.1 |" in lines[2]
+    assert lines[2].endswith("| schematic | unmet, pending |")
+    assert "| 30 | no figure | no figure |" in lines[3]
+    assert lines[3].endswith("| unmet |")
+
+
+def test_model_rows_say_model():
+    values = [("model_efficiency", "tt", 40.0, "%", "schematic")]
+    rows = {"model_efficiency": {"name": "model_efficiency", "min": 10, "corners": ["tt"]}}
+    assert "| model | met |" in datasheet.table(values, rows)
+
+
+def test_replace_table_needs_markers():
+    with pytest.raises(MeasurementError):
+        datasheet.replace_table("no markers", "| a |", "run")
+    text = f"head\n{datasheet.MARK_BEGIN}\nold\n{datasheet.MARK_END}\ntail"
+    new = datasheet.replace_table(text, "| new |", "the sign-off run of abc")
+    assert "old" not in new and "| new |" in new and new.endswith("tail")
