@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester clean
+.PHONY: all datasheet deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester clean
 
 all: netlists layout models cosim-logic
 
@@ -60,6 +60,10 @@ logic:
 
 logic-flow:
 	python3 benches/flow.py
+
+# the datasheet's table and plots from the last sign-off run, which RUN names
+datasheet:
+	python3 -m hiplux.datasheet build/signoff/hiplux "$(RUN)"
 
 # both configurations run side by side, the bank's filling the cores that the harvester's
 # last long runs leave idle; its report is printed after the harvester's, and the worse exit

@@ -151,8 +151,129 @@ def replace_table(text, new_table, run_name):
     return f"{head}{MARK_BEGIN}\n\nFrom {run_name}.\n\n{new_table}\n\n{MARK_END}{tail}"
 
 
+TRIM_LINE = re.compile(r"^LD(\d{3}): code (\d+), trigger ([-+0-9.]+) mV, at mid-scale ([-+0-9.]+) mV$")
+TRIGGERS = (250, 310, 370, 420)
+
+
+def trim_errors(text):
+    """Trigger error after trim and at mid-scale, in mV, for each detector of one trim run."""
+    errors = {}
+    for line in text.splitlines():
+        match = TRIM_LINE.match(line.strip())
+        if match:
+            trigger = int(match.group(1))
+            errors[trigger] = (float(match.group(3)) - trigger, float(match.group(4)) - trigger)
+    missing = [t for t in TRIGGERS if t not in errors]
+    if missing:
+        raise MeasurementError(f"no trim result for LD{missing[0]}")
+    return errors
+
+
+def run_logs(run, bench):
+    """(corner, run.log) of every run of a bench in a sign-off run folder, by path."""
+    logs = sorted((run / "spec" / bench).rglob("run.log"))
+    if not logs:
+        raise MeasurementError(f"no run of {bench} in {run}")
+    found = []
+    for log in logs:
+        corner = log.relative_to(run / "spec" / bench).parts[0]
+        found.append((re.match(r"[a-z][a-z0-9_]*", corner).group(0), log))
+    return found
+
+
+def plot_trim(run, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        logs = [log for where, log in run_logs(run, "trim") if where == corner]
+        for offset, trigger in enumerate(TRIGGERS):
+            errors = [trim_errors(log.read_text())[trigger] for log in logs]
+            x = [offset] * len(errors)
+            axis.plot([v - 0.12 for v in x], [e[1] for e in errors], "o", color="tab:gray", ms=3,
+                      label="mid-scale" if offset == 0 else None)
+            axis.plot([v + 0.12 for v in x], [e[0] for e in errors], "o", color="tab:blue", ms=3,
+                      label="trimmed" if offset == 0 else None)
+        axis.axhspan(-10, 10, color="tab:green", alpha=0.1)
+        axis.set_xticks(range(len(TRIGGERS)), [f"LD{t}" for t in TRIGGERS])
+        axis.set_title(f"{corner}, {len(logs)} samples")
+    axes[0].set_ylabel("trigger error (mV)")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def read_curve(path):
+    """(power in W, efficiency in %) of a model curve file; a garbled file raises."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise MeasurementError(f"cannot read {path}: {exc}") from exc
+    if not lines or lines[0].split(",")[:2] != ["power_w", "efficiency_pct"]:
+        raise MeasurementError(f"{path}: not a model curve")
+    points = []
+    for line in lines[1:]:
+        try:
+            power, efficiency = (float(field) for field in line.split(",")[:2])
+        except ValueError as exc:
+            raise MeasurementError(f"{path}: {line!r}") from exc
+        points.append((power, efficiency))
+    if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise MeasurementError(f"{path}: powers must rise over two or more points")
+    return points
+
+
+def plot_efficiency(run, values, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:orange", "tab:red")):
+        curves = sorted((run / "spec" / "model").glob(f"{corner}*/**/model_curve.csv"))
+        if not curves:
+            raise MeasurementError(f"no model curve at {corner} in {run}")
+        points = read_curve(curves[0])
+        axis.semilogx([1e9 * p for p, _ in points], [e for _, e in points], color=color,
+                      label=f"model, {corner}")
+        measured = [v[2] for v in values if v[0] == "efficiency" and v[1] == corner]
+        if measured:
+            axis.plot([1000], measured[:1], "o", color=color, label=f"transistors, {corner}")
+    axis.axvspan(50, 10000, color="tab:green", alpha=0.06)
+    axis.set_xlabel("available power (nW)")
+    axis.set_ylabel("efficiency (%)")
+    axis.set_ylim(0, 100)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
+def plot_coldstart(run, out, corner="tt"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from hiplux import measure
+
+    data = sorted((run / "spec" / "coldstart").glob(f"{corner}*/**/coldstart.txt"))
+    if not data:
+        raise MeasurementError(f"no cold-start waveform at {corner} in {run}")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for path in data:
+        time, signals = measure.load_columns(path, ("vaux", "above_vh", "ph1a", "vpd"))
+        axis.plot(1e3 * time, signals["vaux"], label=f"VAUX, {path.parent.name}")
+        axis.plot(1e3 * time, signals["vpd"], lw=0.8, label=f"VPD, {path.parent.name}")
+    axis.set_xlabel("time (ms)")
+    axis.set_ylabel("V")
+    axis.set_title(f"cold start from 0 V, {corner}")
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 3 or not argv[2].strip():
         sys.exit("usage: python3 -m hiplux.datasheet RUN_FOLDER 'the sign-off run of REV'")
     run = Path(argv[1])
     values = read_values(run / "spec" / "values.csv")
@@ -161,6 +282,10 @@ def main(argv):
     text = replace_table(datasheet.read_text(),
                          table(values, rows, pending_rows(ROOT / "signoff" / "pending")), argv[2])
     datasheet.write_text(text)
+
+    plot_efficiency(run, values, ROOT / "doc" / "efficiency.png")
+    plot_coldstart(run, ROOT / "doc" / "coldstart.png")
+    plot_trim(run, ROOT / "doc" / "trim.png")
 
 
 if __name__ == "__main__":

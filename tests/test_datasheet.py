@@ -81,3 +81,39 @@ def test_replace_table_needs_markers():
     text = f"head\n{datasheet.MARK_BEGIN}\nold\n{datasheet.MARK_END}\ntail"
     new = datasheet.replace_table(text, "| new |", "the sign-off run of abc")
     assert "old" not in new and "| new |" in new and new.endswith("tail")
+
+
+TRIM_LOG = """LD250: code 7, trigger 246.25 mV, at mid-scale 255.40 mV
+LD310: code 8, trigger 312.00 mV, at mid-scale 300.00 mV
+LD370: code 8, trigger 374.10 mV, at mid-scale 381.00 mV
+LD420: code 8, trigger 413.60 mV, at mid-scale 430.00 mV
+ripple = 1
+"""
+
+
+def test_trim_errors_known_answer():
+    errors = datasheet.trim_errors(TRIM_LOG)
+    assert errors[250] == pytest.approx((-3.75, 5.4))
+    assert errors[310] == pytest.approx((2.0, -10.0))
+    assert errors[420] == pytest.approx((-6.4, 10.0))
+
+
+def test_trim_errors_missing_detector_fails():
+    with pytest.raises(MeasurementError):
+        datasheet.trim_errors("\n".join(TRIM_LOG.splitlines()[:3]))
+    with pytest.raises(MeasurementError):
+        datasheet.trim_errors(TRIM_LOG.replace("LD370: code 8, trigger 374.10", "LD370: code 8, trigger x"))
+
+
+def test_read_curve(tmp_path):
+    path = tmp_path / "model_curve.csv"
+    path.write_text("power_w,efficiency_pct,vpd_v,region\n2e-09,0,0.23,1\n1e-06,55.5,0.39,4\n")
+    assert datasheet.read_curve(path) == [(2e-9, 0.0), (1e-6, 55.5)]
+    path.write_text("power_w,efficiency_pct,vpd_v,region\n1e-06,55.5,0.39,4\n2e-09,0,0.23,1\n")
+    with pytest.raises(MeasurementError):
+        datasheet.read_curve(path)
+    path.write_text("power_w,efficiency_pct\n2e-09,low\n1e-06,55\n")
+    with pytest.raises(MeasurementError):
+        datasheet.read_curve(path)
+    with pytest.raises(MeasurementError):
+        datasheet.read_curve(tmp_path / "none.csv")

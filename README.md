@@ -134,7 +134,8 @@ missed and on the pending list).
 
 ## Running it
 
-The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, the sky130A PDK under
+The machine needs ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF,
+Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under
 `$PDK_ROOT`, Python 3 and the `signoff` command, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
 `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
@@ -143,6 +144,9 @@ pending list.
 make efficiency     # the harvester at typical: trim search, then 1 uW into 1.2 V
 make check          # unit tests, the layout, then signoff run on both configurations (what .ci/run calls)
 ```
+
+`make logic` runs the calibration logic's Icarus benches and `make logic-flow` the stock
+OpenROAD flow on it, outside the sign-off.
 
 Both install the Python packages in `requirements.txt` first. `.ci/run` installs what is
 missing, builds every netlist from source and runs `make check`.
@@ -250,9 +254,12 @@ always-on draw and standby) and stand there too.
 | `xschem/` | one schematic per leaf block; the detector bank's leaves and cal_divider are drawn by `xschem/draw/gen.py` from `xschem/draw/sizes.spice` (`make schematics`) |
 | `layout/` | the Magic script that draws the detector bank (`make layout`), and its picture (`make picture`) |
 | `spice/hiplux_core.spice` | the core above the leaves, with CIN, the VAUX reservoir and wire loads |
+| `rtl/` | the calibration logic in SystemVerilog, and its wrapper for d_cosim |
+| `flow/cal_logic/` | the stock OpenROAD flow's configuration, constraints and report script for the logic |
+| `model/` | the averaged Verilog-A model, one module a block (`make models`) |
 | `benches/` | ngspice decks and the command benches, and the bench photodiode |
 | `hiplux/` | measurement code of the command benches |
 | `tests/` | unit tests of the measurement code, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossing/` | the configuration of the crossing runs, outside CI |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the datasheet, the design review and the notes on design failures |
