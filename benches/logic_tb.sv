@@ -3,8 +3,8 @@
 
 module logic_tb;
 
-    // clock at the oscillator's slowest corner
-    parameter real CLOCK_HZ = 2000.0;
+    // clock at its bound of 2.56 kHz, where the settling wait is shortest
+    parameter real CLOCK_HZ = 2560.0;
     localparam real PERIOD = 1.0e6 / CLOCK_HZ;
     localparam real TICK = 50.0;
 

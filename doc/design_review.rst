@@ -71,7 +71,9 @@ covers the case, or says that nothing covers it yet.
        codes.
      - degrades yield
      - CAL_REQ out and CAL_GO in, and no search without CAL_GO.
-     - Not covered yet. It needs the calibration logic and its bench, which come later.
+     - ``logic`` (Icarus, row ``logic_bench``) runs late, absent and early CAL_GO and a
+       CAL_GO lost during the search, and fails if any codes but mid-scale are kept without
+       CAL_GO.
    * - R9
      - In dim light at ff_hot the aux pump restarts at VL (1.1 V), which was also where the
        main-enable latch cleared. The main pump then stayed off until VAUX was back at VH,
@@ -113,14 +115,20 @@ covers the case, or says that nothing covers it yet.
      - degrades the trigger rows in the full run
      - A clock with a fixed timing capacitor that runs through the whole search, and a step
        derived from the detector's worst settling time, used in the trim bench too.
-     - Not covered yet. It needs the calibration logic; the rule stands on the pending list.
+     - ``cal_clock`` prints the calibration clock's highest frequency at each corner over VLOG
+       1.1 to 1.6 V (row ``cal_clock_max``, at most 2.56 kHz), and ``logic`` fails a step
+       shorter than 512 cycles after the READY strobe, 0.2 s at that clock against the 0.13 s
+       decision of ``trim --steps`` at ss, 0 C. ``cosim`` runs the search with the clock leaf
+       and the extracted bank.
    * - R13
      - A search run in bright light sits at VAUX 1.4 V to 1.6 V, and the codes are then used
        at 1.1 V in dim light, a rail step the trim bench never makes.
      - degrades the trigger rows
      - On CAL_GO, force the dim VL/VH levels, start the search once VAUX is down at 1.3 V,
        and keep the dim levels until the codes are loaded.
-     - Not covered yet. It needs the calibration logic; the rule stands on the pending list.
+     - ``logic`` fails any decision taken without the forced dim levels or with its model of
+       VAUX still over the dim VH; the planted fault ``cal_dim_wait_ignores_vaux``, which
+       starts the search without waiting for ABOVE_VH to fall, is caught on ``logic_bench``.
 
 Review of the first harvester
 -----------------------------

@@ -3,9 +3,11 @@
 import math
 import numbers
 import re
+import subprocess
 from collections.abc import Mapping
+from pathlib import Path
 
-from hiplux import measure
+from hiplux import measure, ngspice, trim
 from hiplux.harvester import TRIGGERS
 
 WIDTH = 4
@@ -15,6 +17,13 @@ TOP_CODE = 2**WIDTH - 1
 INPUTS = ["clk", "rst_n", "cal_go", "above_vh", "codes_valid"] + [f"wr{k}" for k in range(WIDTH)]
 OUTPUTS = (["cal_req", "force_dim", "div_en", "cal_sel", "half", "ready", "load", "done"]
            + [f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH)])
+
+# logic outputs into the bank and divider, each through a standard cell's output resistance
+DRIVEN = ["div_en", "cal_sel", "half", "ready", "load"] + [f"t{t}_{b}" for t in TRIGGERS for b in range(WIDTH)]
+DRIVE_RESISTANCE = 10e3
+# a logic output is read at an absolute level, never at a fraction of its run's peak
+HIGH = 0.7
+SUPPLY_RESISTANCE = 1e3
 
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -34,6 +43,125 @@ adac [{outs}] [{' '.join(name + '_q' for name in reversed(OUTPUTS))}] logic_dac
 .model logic_adc adc_bridge in_low={vlog / 2:.4g} in_high={vlog / 2:.4g}
 .model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"]
 .model logic_dac dac_bridge out_low=0 out_high={vlog:.4g} t_rise=1n t_fall=1n"""
+
+
+def bench_deck(header, vvp, vaux, vhost, limit):
+    """The co-simulation deck: cal_logic on the bank, divider, clock and rail detectors until DONE rises.
+
+    The transient stops on DONE above HIGH, or at limit seconds, which the caller must treat
+    as a failure. The deck prints t_done and each trim output's last level.
+    """
+    vvp = Path(vvp)
+    if not vvp.is_file():
+        raise measure.MeasurementError(f"no compiled logic at {vvp}")
+    vaux, vhost, limit = finite(vaux), finite(vhost), finite(limit)
+    if vaux <= 0 or vhost <= 0 or limit <= 0:
+        raise measure.MeasurementError(f"vaux, vhost and limit must be positive, got {vaux}, {vhost}, {limit}")
+
+    drives = "\n".join(f"r{name} {name}_q {name} {DRIVE_RESISTANCE:g}" for name in DRIVEN)
+    loads = "\n".join(
+        f"xloadp{k} wrb{k} wr{k} vlog vlog sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+        f"xloadn{k} wrb{k} wr{k} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88\n"
+        f"cwire{k} wr{k} 0 10f" for k in range(len(TRIGGERS)))
+    levels = "\n".join(f"let level_{name} = v({name}_q)[last]\necho \"{name} = $&level_{name}\""
+                       for t in TRIGGERS for name in (f"t{t}_{b}" for b in range(WIDTH)))
+    saved = " ".join(f"v({name}_q)" for name in ["done"] + DRIVEN[5:])
+    return f"""* HIPLUX calibration co-simulation: cal_logic in Icarus on the detector bank, divider, clock and rail detectors
+{header}
+* VAUX from 0 V behind the supply's resistance, the logic behind its header switch
+vauxsrc auxsrc 0 pwl(0 0 0.5m {vaux:g})
+rauxsrc auxsrc vaux {SUPPLY_RESISTANCE:g}
+xheader vlog 0 vaux vaux sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cvlog vlog 0 1p
+
+* host reference and photodiode
+vhostref host 0 {vhost:g}
+rhost host vhost {trim.HOST_RESISTANCE:g}
+vpdsrc pdsrc 0 0.3
+rpd pdsrc vpd 100k
+
+xdivider vhost tap250 tap310 tap370 tap420 div_en vaux 0 cal_divider
+xbank {trim.BANK_PINS} detector_bank
+xclock vlog clk 0 cal_clock
+xclockload clk 0 0 vlog vlog clkroot sky130_fd_sc_hd__clkbuf_1
+cclockroot clkroot 0 5f
+
+* rail detectors, on their dim levels while the logic forces them
+xrails vaux bright above_vl above_vh above_min 0 vlvh_detector
+xbright force_dim_q 0 0 vlog vlog bright sky130_fd_sc_hd__inv_1
+cabovevl above_vl 0 3f
+cabovevh above_vh 0 3f
+cabovemin above_min 0 3f
+
+* reset released 1 ms after the rail, CAL_GO from time zero, no valid codes
+vrst rstsrc 0 pwl(0 0 1m 0 1.01m {vaux:g})
+rrst rstsrc rst_n 10k
+rgo cal_go vlog 100k
+rvalid codes_valid 0 100k
+
+{logic_instance(vvp.resolve(), vaux)}
+
+* logic outputs into the bank and divider inputs
+{drives}
+ccalreq cal_req_q 0 5f
+cforcedim force_dim_q 0 5f
+cdone done_q 0 5f
+
+* bank outputs into the logic's input cells
+{loads}
+
+.options method=gear klu
+.save {saved}
+.control
+set num_threads=1
+stop when v(done_q) > {HIGH:g}
+tran 10u {limit:g} 0 100u
+let last = length(time) - 1
+let t_done = time[last]
+let done_level = v(done_q)[last]
+echo "t_done = $&t_done"
+echo "done_level = $&done_level"
+{levels}
+.endc
+.end
+"""
+
+
+def check_log(text):
+    """Raise on any error in a co-simulation log, or if its transient never reached the stop.
+
+    The pause after the stop can carry the operating point's iteration note and an
+    interruption notice, which trim.Session also passes over; anything else fails.
+    """
+    stopped = False
+    for line in text.splitlines():
+        line = line.split("->", 1)[-1].strip()
+        if trim.STOPPED.search(line):
+            stopped = True
+        elif stopped and trim.PAUSED.search(line):
+            continue
+        elif ngspice.FATAL.match(line) or line.startswith("doAnalyses:") or trim.PAUSED.search(line):
+            raise ngspice.SimulationError(line)
+    if not stopped:
+        raise ngspice.SimulationError("the transient ended without reaching its stop")
+
+
+def run(deck, workdir, name, expect):
+    """Run a co-simulation deck in batch mode and return its printed figures."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"{name}: ngspice exited {done.returncode}")
+    check_log(log)
+    figures = ngspice.parse_figures(log)
+    missing = [key for key in expect if key.lower() not in figures]
+    if missing:
+        raise ngspice.SimulationError(f"{name}: no value for {', '.join(missing)}")
+    return figures
 
 
 def finite(value):

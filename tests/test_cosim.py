@@ -66,3 +66,57 @@ def test_printed_values():
     assert cosim.printed_values(lines, ["t_done"]) == {"t_done": pytest.approx(0.02292507)}
     with pytest.raises(MeasurementError):
         cosim.printed_values(lines, ["t_done", "garbage"])
+
+
+def deck_for(tmp_path, **changes):
+    vvp = tmp_path / "logic.vvp"
+    vvp.write_text("")
+    arguments = {"header": "* corner", "vvp": vvp, "vaux": VLOG, "vhost": 0.5, "limit": 0.6}
+    arguments.update(changes)
+    return cosim.bench_deck(**arguments)
+
+
+def test_bench_deck_wiring(tmp_path):
+    lines = deck_for(tmp_path).splitlines()
+    bank = next(line for line in lines if line.startswith("xbank "))
+    pins = bank.split()[1:-1]
+    # the trim bits in the bank's own order: LD250 bit 0 first, LD420 bit 3 last
+    assert pins[8] == "t250_0" and pins[11] == "t250_3" and pins[23] == "t420_3"
+    assert pins[24:28] == ["wr0", "wr1", "wr2", "wr3"] and pins[-1] == "ready"
+    for name in ["ready", "load", "cal_sel", "half", "div_en", "t310_2"]:
+        assert f"r{name} {name}_q {name} 10000" in lines
+    assert "xdivider vhost tap250 tap310 tap370 tap420 div_en vaux 0 cal_divider" in lines
+    assert "xclock vlog clk 0 cal_clock" in lines
+    # FORCE_DIM high puts the rail detectors on their dim levels
+    assert "xrails vaux bright above_vl above_vh above_min 0 vlvh_detector" in lines
+    assert "xbright force_dim_q 0 0 vlog vlog bright sky130_fd_sc_hd__inv_1" in lines
+    assert "stop when v(done_q) > 0.7" in lines
+    assert sum(line.startswith('echo "t') for line in lines) == 17
+
+
+def test_bench_deck_rejects_missing_logic_and_bad_values(tmp_path):
+    with pytest.raises(MeasurementError):
+        cosim.bench_deck("* corner", tmp_path / "missing.vvp", VLOG, 0.5, 0.6)
+    for bad in ({"limit": 0}, {"vaux": -1.3}, {"vhost": float("nan")}, {"limit": None}):
+        with pytest.raises(MeasurementError):
+            deck_for(tmp_path, **bad)
+
+
+STOP = "18: condition met: stop  when v(done_q) > 0.7"
+
+
+def test_check_log_passes_the_pause_notes_after_the_stop():
+    cosim.check_log("\n".join(["Note: Starting dynamic gmin stepping", STOP,
+                               "doAnalyses: Too many iterations without convergence", "",
+                               "tran simulation interrupted", "t_done = 0.19"]))
+
+
+def test_check_log_fails_without_stop_or_on_errors():
+    from hiplux.ngspice import SimulationError
+    for log in (["t_done = 0.6"],
+                ["doAnalyses: Too many iterations without convergence", STOP],
+                ["tran simulation interrupted", STOP],
+                ["Error: timestep too small", STOP],
+                [STOP, "Error: RHS \"v(done_q)[last]\" invalid"]):
+        with pytest.raises(SimulationError):
+            cosim.check_log("\n".join(log))
