@@ -118,8 +118,9 @@ covers the case, or says that nothing covers it yet.
      - ``cal_clock`` prints the calibration clock's highest frequency at each corner over VLOG
        1.1 to 1.6 V (row ``cal_clock_max``, at most 2.56 kHz), and ``logic`` fails a step
        shorter than 512 cycles after the READY strobe, 0.2 s at that clock against the 0.13 s
-       decision of ``trim --steps`` at ss, 0 C. ``cosim`` runs the search with the clock leaf
-       and the extracted bank.
+       decision of ``trim --steps`` at ss, 0 C. ``cosim`` runs one search at tt with the clock
+       leaf and the extracted bank, with 40 settling cycles a step to keep the run near 15
+       CPU minutes.
    * - R13
      - A search run in bright light sits at VAUX 1.4 V to 1.6 V, and the codes are then used
        at 1.1 V in dim light, a rail step the trim bench never makes.
