@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all datasheet deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester clean
+.PHONY: all agreement datasheet deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester clean
 
 all: netlists layout models cosim-logic
 
@@ -105,6 +105,16 @@ build/crossing/%.log: netlists
 	-signoff sim crossing/hiplux.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	  --out build/crossing/$* > $@ 2>&1
 	@tail -n 12 $@
+
+# the model against the transistors at 1 uW, outside CI (make -j3 agreement)
+AGREEMENT := $(foreach corner,tt ss_cold ff_hot,build/agreement/$(corner).log)
+
+agreement: $(AGREEMENT)
+
+build/agreement/%.log: netlists layout models
+	@mkdir -p $(dir $@)
+	-signoff sim crossing/hiplux.toml agreement --corner $* --out build/agreement/$* > $@ 2>&1
+	@tail -n 6 $@
 
 clean:
 	rm -rf build

@@ -32,20 +32,27 @@ def stops(settle=efficiency.SETTLE):
     ]
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    # the crossing runs move the maximum-power point to the ends of the photodiode's range
-    if "SIGNOFF_VMPP" in os.environ:
-        photodiode = harvester.size_for_mpp(workdir, POWER, float(os.environ["SIGNOFF_VMPP"]))
-    else:
+def measure(workdir, vdd, vmpp=None):
+    """Trim search, then the harvester at POWER: the window's figures with the codes."""
+    if vmpp is None:
         photodiode = harvester.size_photodiode(workdir, POWER)
+    else:
+        photodiode = harvester.size_for_mpp(workdir, POWER, vmpp)
     codes = trim.search_codes(workdir)
     light = harvester.step_light(photodiode["iph"], photodiode["units"])
     time, signals = harvester.run(workdir, light, codes, STOP, stop_when=stops())
     results = efficiency.figures(time, signals, vdd, photodiode["pmpp"], photodiode["vmpp"])
     for trigger in harvester.TRIGGERS:
         results[f"code{trigger}"] = codes[trigger]
+    return results
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    # the crossing runs move the maximum-power point to the ends of the photodiode's range
+    vmpp = float(os.environ["SIGNOFF_VMPP"]) if "SIGNOFF_VMPP" in os.environ else None
+    results = measure(workdir, vdd, vmpp)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
