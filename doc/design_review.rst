@@ -106,8 +106,9 @@ covers the case, or says that nothing covers it yet.
      - Average over whole aux cycles, from one aux restart to a later one, at least 1 ms
        after the main enable; a run without two such restarts has no figure.
      - ``efficiency`` pauses at each aux restart and prints ``window_ms``; the unit tests of
-       hiplux/efficiency.py fail a window without two restarts. The agreement bench, which
-       must use the same window, comes with the model.
+       hiplux/efficiency.py fail a window without two restarts. The agreement bench calls the
+       efficiency bench's own measurement, so it reads the same window; it runs outside CI
+       (``make agreement``).
    * - R12
      - The calibration search names no clock and no settling time. If the main clock, whose
        timing capacitor follows WR[3:0], paces the search, a step can be 7 us against the

@@ -57,6 +57,55 @@ The logic is 52 flip-flops with binary-coded states, because every flop leaks fr
 it is powered. It passes the stock OpenROAD flow on sky130hd at the slow and fast Liberty
 corners with a 5% derate and a 1 us clock.
 
+## Calibration clock and header
+
+The calibration clock (cal_clock) runs from the logic's supply VLOG alone. A current of about
+3 nA, set by a gate-source difference across a 17 MOhm high-resistance poly resistor, charges
+a 6.3 pF MIM capacitor until an nfet comparator trips, and a latch then sends a 10 to 20 us
+pulse that empties the capacitor. The frequency does not depend on VPD, moves by under 3.5%
+from VLOG 1.1 to 1.6 V, and lies between about 0.67 kHz (ss_cold) and 1.9 kHz (ff_hot).
+
+The header (cal_header) switches VLOG from VAUX with a pfet from the main enable until the
+logic reports done, and again at each rising CAL_GO. While the logic is off, VLOG is clamped
+to 0 V and the logic is held in reset. Latches on VAUX keep CAL_DONE and a codes-valid flag
+through the power-down (the flag clears only in a brown-out), and every logic output passes
+an isolation gate into the VAUX domain, so nothing floats while VLOG is off. READY to the
+detector bank is MAIN_EN and (ready or not logic on).
+
+| Header pin | Domain | Function |
+|---|---|---|
+| VLOG | switched | supply of the calibration logic and its clock |
+| MAIN_EN, CAL_GO | VAUX, host | main enable; start or restart of the calibration (rising edge) |
+| RST_N, CODES_VALID | VAUX | logic reset; codes in the bank are from a finished search |
+| CAL_REQ, CAL_DONE | VAUX | macro pins |
+| READY, FORCE_DIM, DIV_EN, CAL_SEL, HALF, LOAD | VAUX | isolated logic outputs |
+
+## Averaged model
+
+The model in model/ has one Verilog-A module a block and no event or timer, so it solves the
+macro as a DC operating point at each available power. The photodiode is a photocurrent
+beside one junction, whose saturation current and emission coefficient are fitted at the
+corner. In region r the main pump is a switched-capacitor converter with output current
+(G VPD - VOUT)/R, where
+
+R = kr (3/C_fly + (G - 4)/75 pF) / f,
+
+so a gain of G has three stages with the region's capacitance C_fly and the rest at 75 pF.
+It draws G times that current from VPD, plus the bottom-plate charge cbp VPD f, and its gate
+drive takes qdrv f from VAUX. The main clock is f = I_ref exp((VPD - 0.3 V)/v_slope)/(C_T
+swing), with C_T the region's timing capacitor. The region weights come from the four
+detectors, each a smooth step at its trigger. The aux converter delivers into VAUX, and draws
+from VPD, currents that are exponential in VPD between four points, stop under the aux
+clock's halt level, and are scaled by the duty that holds VAUX in the middle of its dim or
+bright window. The always-on blocks draw a constant current.
+
+Every parameter (kr, cbp, qdrv, swing and f per region, the aux currents and halt level, the
+standby draw and the junction) comes from block simulations of the transistor netlists that
+the model bench runs at the same corner before it sweeps the power, so a change to a block
+moves the model. The planted fault aux_flying_cap_unit, which draws the aux pump's flying
+capacitors a hundred times too small, takes the model's efficiency at 1 uW from 64.7% to 0%
+at tt (one-bench runs of the model bench on the working tree of a4e5313 and on a patched copy).
+
 ## Pins
 
 | Pin | Function |
