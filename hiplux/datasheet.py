@@ -134,6 +134,31 @@ def table(values, rows, pending=()):
     return "\n".join(lines)
 
 
+def printed_value(text, name):
+    """The last 'name = number' line of a run's log, or None."""
+    value = None
+    for line in text.splitlines():
+        match = re.match(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            value = float(match.group(1))
+    return value
+
+
+def run_folder_values(run, name, spec):
+    """Figures of a row from its bench's run logs, for a row that values.csv leaves out because
+    one of its runs gave no value: (row, corner, value, unit, 'from the run log')."""
+    bench, figure = spec["figure"].split(".", 1)
+    suffix = "".join(f"_{key}_{value:g}" for key, value in spec.get("at", {}).items())
+    values = []
+    for corner in CORNERS:
+        log = run / "spec" / bench / f"{corner}{suffix}" / "command.log"
+        if log.is_file():
+            value = printed_value(log.read_text(), figure)
+            if value is not None:
+                values.append((name, corner, value, spec.get("unit", ""), "from the run log"))
+    return values
+
+
 def pending_rows(path):
     rows = set()
     for line in Path(path).read_text().splitlines():
@@ -171,13 +196,16 @@ def trim_errors(text):
 
 def run_logs(run, bench):
     """(corner, run.log) of every run of a bench in a sign-off run folder, by path."""
-    logs = sorted((run / "spec" / bench).rglob("run.log"))
+    logs = sorted((run / "spec" / bench).rglob("command.log"))
     if not logs:
         raise MeasurementError(f"no run of {bench} in {run}")
     found = []
     for log in logs:
-        corner = log.relative_to(run / "spec" / bench).parts[0]
-        found.append((re.match(r"[a-z][a-z0-9_]*", corner).group(0), log))
+        folder = log.relative_to(run / "spec" / bench).parts[0]
+        corners = [c for c in CORNERS if folder == c or folder.startswith(c + "_")]
+        if len(corners) != 1:
+            raise MeasurementError(f"no corner in the run folder {folder}")
+        found.append((corners[0], log))
     return found
 
 
@@ -231,7 +259,7 @@ def plot_efficiency(run, values, out):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner, color in zip(CORNERS, ("tab:blue", "tab:orange", "tab:red")):
+    for corner, color, marker in zip(CORNERS, ("tab:blue", "tab:orange", "tab:red"), "osD"):
         curves = sorted((run / "spec" / "model").glob(f"{corner}*/**/model_curve.csv"))
         if not curves:
             raise MeasurementError(f"no model curve at {corner} in {run}")
@@ -240,7 +268,8 @@ def plot_efficiency(run, values, out):
                       label=f"model, {corner}")
         measured = [v[2] for v in values if v[0] == "efficiency" and v[1] == corner]
         if measured:
-            axis.plot([1000], measured[:1], "o", color=color, label=f"transistors, {corner}")
+            axis.plot([1000], measured[:1], marker, color=color, mfc="none", ms=8,
+                      label=f"transistors, {corner}")
     axis.axvspan(50, 10000, color="tab:green", alpha=0.06)
     axis.set_xlabel("available power (nW)")
     axis.set_ylabel("efficiency (%)")
@@ -278,6 +307,9 @@ def main(argv):
     run = Path(argv[1])
     values = read_values(run / "spec" / "values.csv")
     rows = read_rows(ROOT / "signoff" / "hiplux.limits.toml", ROOT / "signoff" / "hiplux.toml")
+    for name, spec in rows.items():
+        if not any(v[0] == name for v in values):
+            values += run_folder_values(run, name, spec)
     datasheet = ROOT / "doc" / "datasheet.md"
     text = replace_table(datasheet.read_text(),
                          table(values, rows, pending_rows(ROOT / "signoff" / "pending")), argv[2])

@@ -117,3 +117,36 @@ def test_read_curve(tmp_path):
         datasheet.read_curve(path)
     with pytest.raises(MeasurementError):
         datasheet.read_curve(tmp_path / "none.csv")
+
+
+def test_printed_value_takes_the_last_line():
+    text = "t_vh_ms = 5.3\nt_vh_ms_other = 1\nt_vh_ms = 6.4\n"
+    assert datasheet.printed_value(text, "t_vh_ms") == 6.4
+    assert datasheet.printed_value("t_vh_ms = fast\n", "t_vh_ms") is None
+
+
+def test_run_folder_values(tmp_path):
+    spec = {"figure": "coldstart.t_vh_ms", "at": {"pavail": 1e-7, "vpd_oc": 0.35}, "unit": "ms"}
+    folder = tmp_path / "spec" / "coldstart" / "tt_pavail_1e-07_vpd_oc_0.35"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("vl_dim_v = 1.1\nt_vh_ms = 5.3\n")
+    other = tmp_path / "spec" / "coldstart" / "ss_cold_pavail_1e-07_vpd_oc_0.3"
+    other.mkdir(parents=True)
+    (other / "command.log").write_text("t_vh_ms = 9.9\n")
+    values = datasheet.run_folder_values(tmp_path, "cold_start", spec)
+    assert values == [("cold_start", "tt", 5.3, "ms", "from the run log")]
+
+
+def test_run_logs_corners(tmp_path):
+    for folder in ("tt_sample_1", "ss_cold_sample_2", "ff_hot"):
+        path = tmp_path / "spec" / "trim" / folder
+        path.mkdir(parents=True)
+        (path / "command.log").write_text("")
+    corners = sorted(corner for corner, _ in datasheet.run_logs(tmp_path, "trim"))
+    assert corners == ["ff_hot", "ss_cold", "tt"]
+    (tmp_path / "spec" / "trim" / "nokit_sample_1").mkdir()
+    (tmp_path / "spec" / "trim" / "nokit_sample_1" / "command.log").write_text("")
+    with pytest.raises(MeasurementError):
+        datasheet.run_logs(tmp_path, "trim")
+    with pytest.raises(MeasurementError):
+        datasheet.run_logs(tmp_path, "coldstart")

@@ -76,8 +76,10 @@ bank runs on its extraction (capacitance only).
 
 ## Results
 
-All figures here are from the sign-off run of 3700226: `.ci/run` in a fresh clone with
-../shared beside it and an empty HOME, eight cores, 43.8 minutes. Every bench ran on the
+All figures here are from the sign-off run of 1ff5843: `.ci/run` in a fresh clone with
+../shared beside it and an empty HOME, eight cores, 66.2 minutes and 376.6 CPU minutes of user
+time (`time .ci/run`), over the budget of 60 minutes and 200 CPU minutes (ci_time on the
+pending list). doc/datasheet.md holds every row at every corner from the same run. Every bench ran on the
 extracted detector bank (capacitance only); the other blocks are schematics, so the sign-off
 tool marks those rows "on the schematic". `signoff run
 signoff/hiplux.toml` ended SIGNOFF OPEN, every row that failed being on the pending list, and
@@ -108,11 +110,25 @@ build/signoff/hiplux/spec/table.md.
 | Brown-out level under the dim VL, falling (vlvh_levels.min_margin_v) | at least 0.1 V (own) | 0.160 V | 0.140 V | 0.220 V |
 | WR2 edges and main-enable clears on the light ramp (ramp) | exactly 1 and 0 (own) | 0 and 0 | 0 and 0 | 0 and 0 |
 | Bench photodiode against the kit device (photodiode.error_pct) | at most 1% (own) | 0.05% | 0.12% | 0.07% |
+| Model, lowest efficiency from 50 nW to 10 uW (model.eff_min_pct) | at least 10% | 50.4% (50 nW) | 53.9% (10 uW) | 0% (50 nW) |
+| Model efficiency at 1 uW (model.eff_1u_pct) | at least 25% (own) | 64.7% | 58.5% | 39.5% |
+| Calibration bench failures and unknown outputs after reset (logic) | 0 and 0 | 0 and 0 | not run | not run |
+| Flow: setup slack, hold slack, routing violations (flow) | at least 0, at least 0, 0 | 784.6 ns, 0.388 ns, 0 | not run | not run |
+| Codes of the co-simulated logic against the trim search (cosim.code_error_lsb) | at most 1 (own) | 1 | not run | not run |
+| Calibration clock, lowest and highest frequency over VLOG 1.1 to 1.6 V (cal_clock) | 500 to 2560 Hz (own) | 1056 to 1092 Hz | 673 to 705 Hz | 1846 to 1886 Hz |
+| Calibration header, VAUX draw with the logic off and VLOG drop (cal_header) | at most 1 nA and 50 mV (own) | 0.003 nA, 36 mV | 0.001 nA, 24 mV | 0.044 nA, 46 mV |
+
+The agreement of the model with the transistors at 1 uW is not part of the sign-off, because
+its transistor run repeats the efficiency bench's (`make -j3 agreement`, outside CI). In
+one-bench runs on the working tree before 8ae9a3c it gave +6.8% at tt, +64.8% at ss_cold and
++9.4% at ff_hot against 15%. In the co-simulation the logic stored codes 7, 7, 8 and 7 against
+the trim search's 7, 8, 8 and 8 and raised done at 194 ms. It runs with 40 settling cycles a
+step instead of 512 to keep the run near 12 CPU minutes, so LD310 and LD420, about 0.6 mV from
+a trial trigger, had not decided and read low.
 
 The search picked codes 7, 8, 8 and 8 (LD250 to LD420) at tt, 12, 13, 14 and 14 at ss_cold and
 3, 2, 2 and 0 at ff_hot in the efficiency runs. Trim errors and the untrimmed error are the worst
-of 16 mismatch samples at each corner. The model, the calibration logic and its flow are not
-built yet, so their rows have no figure. Rows not yet met, and every part of the specification
+of 16 mismatch samples at each corner. Rows not yet met, and every part of the specification
 not built yet, are listed with their figure or reason in `signoff/pending`, which CI prints.
 
 The drawn bank alone, from the trim bench of signoff/detector_bank.toml in the same run
@@ -172,13 +188,21 @@ sign-off run named under Results.
 | vlvh_levels | deck + post | DC sweeps of vlvh_detector up and down, dim then bright | 3 | 0.4 |
 | ramp | deck + post | detectors, rail detectors and control on a 3 mV/ms VPD fall through LD370 | 3 | 0.5 to 0.6 |
 | photodiode | deck | DC sweep of the bench photodiode against the kit device | 3 | under 0.1 |
+| model | command | block runs of the reference, aux converter, main clock and pump per region, standby and photodiode junction, then the averaged model from 2 nW to 10 uW | 3 | 4.1 to 5.1 |
+| cosim | command | trim search as reference, then cal_logic in Icarus through d_cosim on the extracted bank, cal_divider, cal_clock and vlvh_detector until done, tt | 1 | 11.8 |
+| cal_clock | deck | calibration clock at VLOG 1.1, 1.3 and 1.6 V into a standard-cell input | 3 | 0.4 to 0.8 |
+| cal_header | deck | header through power-up, a search, done, a second CAL_GO and a brown-out | 3 | 0.3 to 0.4 |
+| logic | command | the calibration logic's Icarus bench and reset test, no corners | 1 | under 0.1 |
+| flow | command | the stock OpenROAD flow on cal_logic, sky130hd, two threads, no corners | 1 | 1.9 (wall) |
+| agreement | command, outside CI | the model bench's extraction and the efficiency bench's run at 1 uW | 3 | 13.0 to 33.2 (one-bench runs) |
 
 Each run is one ngspice thread, and its minutes are read as the time from its start to its
-end in the sign-off run of 3700226, so on a loaded machine they are about its CPU minutes. The
-two configurations run side by side; the whole `.ci/run` took 43.8 minutes on eight cores. The
-longest single runs are the efficiency run at ss_cold (25.6 minutes), the 30 ms cold start at
-ff_hot that does not reach VH (18.8 minutes) and the aux-rail run at ss_cold (18.6 minutes),
-which the tool started only after the trim runs.
+end in the sign-off run of 3700226 (model, cosim, cal_clock and cal_header: the sign-off run of
+1ff5843), so on a loaded machine they are about its CPU minutes. The two configurations run side
+by side; the whole `.ci/run` of 1ff5843 took 66.2 minutes on eight cores and 376.6 CPU minutes,
+In that run the longest single runs were the efficiency run at ss_cold (35.8 minutes) and the
+aux-rail run at ss_cold (24.0 minutes), which the tool started only after the trim runs; in the
+less loaded run of 3700226 they took 25.6 and 18.6 minutes.
 
 The trim bench also prints the worst trimmed error with its sign (err_worst_mv). In the drawn
 bank's own configuration, signoff/detector_bank.toml, it runs on the extracted bank alone, with
