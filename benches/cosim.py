@@ -37,7 +37,8 @@ def main():
     vvp = build_logic(workdir)
     deck = cosim.bench_deck(ngspice.corner_header(), vvp, trim.CAL_VAUX, vhost, LIMIT)
     bits = [f"t{t}_{b}" for t in TRIGGERS for b in range(cosim.WIDTH)]
-    found = cosim.run(deck, workdir / "cosim", "cosim", expect=["t_done", "done_level", *bits])
+    found = ngspice.run(deck, workdir / "cosim", "cosim", expect=["t_done", "done_level", *bits],
+                        check=cosim.check_log)
     if found["done_level"] <= cosim.HIGH:
         raise ngspice.SimulationError(f"DONE at {found['done_level']:.3f} V when the run stopped")
     codes = cosim.codes_from_levels({name: found[name] for name in bits}, trim.CAL_VAUX)

@@ -3,7 +3,6 @@
 import math
 import numbers
 import re
-import subprocess
 from collections.abc import Mapping
 from pathlib import Path
 
@@ -144,24 +143,6 @@ def check_log(text):
             raise ngspice.SimulationError(line)
     if not stopped:
         raise ngspice.SimulationError("the transient ended without reaching its stop")
-
-
-def run(deck, workdir, name, expect):
-    """Run a co-simulation deck in batch mode and return its printed figures."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited {done.returncode}")
-    check_log(log)
-    figures = ngspice.parse_figures(log)
-    missing = [key for key in expect if key.lower() not in figures]
-    if missing:
-        raise ngspice.SimulationError(f"{name}: no value for {', '.join(missing)}")
-    return figures
 
 
 def finite(value):

@@ -329,6 +329,20 @@ def pump_fit(region, figures, vpd, vout):
 
 
 
+def clocked_figures(simulate, data, columns, level, cycles, settle, tstop):
+    """Figures of a clocked block run; a run that ends short of its cycles is repeated longer."""
+    for attempt in range(RUN_ATTEMPTS):
+        simulate(tstop)
+        time, signals = measure.load_columns(data, ("ph1", *columns))
+        try:
+            return cycle_figures(time, signals["ph1"], {k: signals[k] for k in columns}, level, cycles,
+                                 settle=settle)
+        except ShortRun as short:
+            if attempt == RUN_ATTEMPTS - 1:
+                raise
+            tstop = short.longer(tstop)
+
+
 def extract(workdir, vdd, temp, units, log=print):
     """Every model parameter from block simulations at this corner."""
     workdir = Path(workdir)
@@ -353,17 +367,9 @@ def extract(workdir, vdd, temp, units, log=print):
     for index, vpd in enumerate(points):
         vaux = VAUX_BRIGHT if vpd > TRIGGERS[2] else VAUX_DIM
         name = f"model_aux{round(1000 * vpd)}"
-        for attempt in range(RUN_ATTEMPTS):
-            ngspice.run(aux_deck(vpd, vaux, tstop), workdir, name, expect=("sim_done",))
-            time, signals = measure.load_columns(workdir / "aux.txt", ("ph1", "iin", "iaux"))
-            try:
-                figures = cycle_figures(time, signals["ph1"], {"iin": signals["iin"], "iaux": signals["iaux"]},
-                                        0.5 * vpd, AUX_CYCLES, settle=AUX_SETTLE_CYCLES)
-                break
-            except ShortRun as short:
-                if attempt == RUN_ATTEMPTS - 1:
-                    raise
-                tstop = short.longer(tstop)
+        figures = clocked_figures(
+            lambda tstop: ngspice.run(aux_deck(vpd, vaux, tstop), workdir, name, expect=("sim_done",)),
+            workdir / "aux.txt", ("iin", "iaux"), 0.5 * vpd, AUX_CYCLES, AUX_SETTLE_CYCLES, tstop)
         aux[vpd] = {"iin": figures["iin"], "iout": -figures["iaux"], "f": figures["f"]}
         log(f"aux at {vpd} V: {aux[vpd]}")
 
@@ -393,21 +399,15 @@ def extract(workdir, vdd, temp, units, log=print):
         d = decode(REGION_WR[region])
         current = params["ref_i"] * math.exp((vpd - REFERENCE_VPD[0]) / params["ref_slope"])
         tstop = 1.25 * (PUMP_CYCLES + PUMP_SETTLE_CYCLES) * d["ct"] * swing / current
-        for attempt in range(RUN_ATTEMPTS):
-            name = f"model_pump{region + 1}"
-            run = ngspice.run(pump_deck(region, vpd, vaux, tstop), workdir, name, expect=("sim_done", "decode"))
-            if run["decode"] != d["code"]:
+        def pump_run(tstop, region=region, vpd=vpd, vaux=vaux, code=d["code"]):
+            run = ngspice.run(pump_deck(region, vpd, vaux, tstop), workdir, f"model_pump{region + 1}",
+                              expect=("sim_done", "decode"))
+            if run["decode"] != code:
                 raise measure.MeasurementError(f"WR{region + 1}: control gives code {run['decode']:g},"
-                                               f" the model's decode {d['code']}")
-            time, signals = measure.load_columns(workdir / "pump.txt", ("ph1", "iin", "iaux", "iout"))
-            try:
-                figures = cycle_figures(time, signals["ph1"], {k: signals[k] for k in ("iin", "iaux", "iout")},
-                                        0.5 * vaux, PUMP_CYCLES, settle=PUMP_SETTLE_CYCLES)
-                break
-            except ShortRun as short:
-                if attempt == RUN_ATTEMPTS - 1:
-                    raise
-                tstop = short.longer(tstop)
+                                               f" the model's decode {code}")
+
+        figures = clocked_figures(pump_run, workdir / "pump.txt", ("iin", "iaux", "iout"), 0.5 * vaux,
+                                  PUMP_CYCLES, PUMP_SETTLE_CYCLES, tstop)
         log(f"pump WR{region + 1}: {figures}")
         swing = current / (d["ct"] * figures["f"])
         params[f"swing{region + 1}"] = swing

@@ -53,10 +53,11 @@ def photodiode_include(header):
     return f".include {Path(__file__).resolve().parent.parent / 'benches' / 'photodiode.spice'}"
 
 
-def run(deck, workdir, name, expect=()):
+def run(deck, workdir, name, expect=(), check=None):
     """Run one deck in batch mode; return its printed figures.
 
     A non-zero exit, an error line or a missing expected figure raises SimulationError.
+    check, if given, reads the log in place of check_log.
     The run has no time limit of its own: signoff's bench minutes end a run that hangs.
     """
     workdir = Path(workdir)
@@ -68,7 +69,7 @@ def run(deck, workdir, name, expect=()):
     (workdir / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}")
-    check_log(log)
+    (check or check_log)(log)
     figures = parse_figures(log)
     missing = [key for key in expect if key.lower() not in figures]
     if missing:
