@@ -37,7 +37,8 @@ waits until VAUX is down at 1.3 V, enables the divider (taps at 0.50, 0.62, 0.74
 VHOST), and runs four successive-approximation bits on all four detectors at once, with the
 half-LSB leg on so that the result rounds. Each decision is a READY strobe followed by 512
 cycles of the calibration clock, which has a fixed timing capacitor, so a step lasts at
-least 0.2 s at 2.56 kHz against the detectors' slowest decision of 0.13 s at ss, 0 C. The
+least 0.2 s at 2.56 kHz against the detectors' slowest decision of 0.13 s at ss, 0 C
+(trim bench of the drawn bank's own configuration, extracted, sign-off run of 3700226). The
 logic then loads the codes, releases the divider, the inputs and the levels, raises CAL_DONE
 and powers down. A later CAL_GO searches again, and a search that loses CAL_GO ends on
 mid-scale codes.
@@ -55,7 +56,7 @@ mid-scale codes.
 
 The logic is 52 flip-flops with binary-coded states, because every flop leaks from VAUX while
 it is powered. It passes the stock OpenROAD flow on sky130hd at the slow and fast Liberty
-corners with a 5% derate and a 1 us clock.
+corners with a 5% derate and a 1 us clock (flow bench, sign-off run of 1ff5843).
 
 ## Calibration clock and header
 
@@ -63,7 +64,8 @@ The calibration clock (cal_clock) runs from the logic's supply VLOG alone. A cur
 3 nA, set by a gate-source difference across a 17 MOhm high-resistance poly resistor, charges
 a 6.3 pF MIM capacitor until an nfet comparator trips, and a latch then sends a 10 to 20 us
 pulse that empties the capacitor. The frequency does not depend on VPD, moves by under 3.5%
-from VLOG 1.1 to 1.6 V, and lies between about 0.67 kHz (ss_cold) and 1.9 kHz (ff_hot).
+from VLOG 1.1 to 1.6 V, and lies between 0.67 kHz (ss_cold) and 1.88 kHz (ff_hot) (cal_clock
+bench, schematic, sign-off run of 1ff5843).
 
 The header (cal_header) switches VLOG from VAUX with a pfet from the main enable until the
 logic reports done, and again at each rising CAL_GO. While the logic is off, VLOG is clamped
@@ -104,7 +106,9 @@ standby draw and the junction) comes from block simulations of the transistor ne
 the model bench runs at the same corner before it sweeps the power, so a change to a block
 moves the model. The planted fault aux_flying_cap_unit, which draws the aux pump's flying
 capacitors a hundred times too small, takes the model's efficiency at 1 uW from 64.7% to 0%
-at tt (one-bench runs of the model bench on the working tree of a4e5313 and on a patched copy).
+at tt (model, block runs on the schematics with the extracted bank; one-bench runs of the model
+bench on the working tree of a4e5313 and on a patched copy, and the faults check of the sign-off
+run of 1ff5843).
 
 ## Pins
 
