@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all agreement datasheet deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester clean
+.PHONY: all agreement datasheet deps netlists schematics layout models cosim-logic picture unit efficiency logic logic-flow check signoff crossing crossing-blocks crossing-harvester crossing-inside clean
 
 all: netlists layout models cosim-logic
 
@@ -88,7 +88,7 @@ CROSSING_BENCHES := photodiode alwayson latch vlvh_levels ramp auxstart trim
 CROSSING_BLOCKS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossing/%.$(corner).log))
 CROSSING_HARVESTER := $(foreach corner,tt ss_cold ff_hot,build/crossing/efficiency_range.$(corner).log)
 
-crossing: crossing-blocks crossing-harvester
+crossing: crossing-blocks crossing-harvester crossing-inside
 crossing-blocks: $(CROSSING_BLOCKS)
 crossing-harvester: $(CROSSING_HARVESTER)
 
@@ -99,6 +99,22 @@ build/crossing/efficiency_range.%.log: netlists
 	-signoff sim crossing/hiplux.toml efficiency --corner $* --at vmpp=0.2,0.5 \
 	  --out build/crossing/efficiency_range.$* > $@ 2>&1
 	@tail -n 12 $@
+
+# the harvester at 1 uW with the maximum-power point inside the range, one run a corner and
+# point (make -j6 crossing-inside)
+INSIDE_VMPP := 0.28 0.35
+CROSSING_INSIDE := $(foreach corner,tt ss_cold ff_hot,$(INSIDE_VMPP:%=build/crossing/efficiency_inside.$(corner).%.log))
+
+crossing-inside: $(CROSSING_INSIDE)
+
+define inside_run
+build/crossing/efficiency_inside.$(1).$(2).log: netlists
+	@mkdir -p $$(dir $$@)
+	-signoff sim crossing/hiplux.toml efficiency --corner $(1) --at vmpp=$(2) \
+	  --out build/crossing/efficiency_inside.$(1).$(2) > $$@ 2>&1
+	@tail -n 12 $$@
+endef
+$(foreach corner,tt ss_cold ff_hot,$(foreach vmpp,$(INSIDE_VMPP),$(eval $(call inside_run,$(corner),$(vmpp)))))
 
 build/crossing/%.log: netlists
 	@mkdir -p $(dir $@)

@@ -307,3 +307,9 @@ redesign took up.
        the detector power-up failure note).
      - ``efficiency`` prints each WR output's share and the region against mean VPD (row
        ``region_match``), and ``ramp``.
+   * - R43
+     - At 1 uW a photodiode whose maximum-power point lies at 0.28 V (tt) or 0.35 V (ss_cold)
+       rests near open circuit, because the main clock follows VPD alone.
+     - blocks efficiency
+     - Open, three attempts in the failure note.
+     - ``make crossing-inside``

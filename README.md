@@ -241,35 +241,51 @@ crossing/hiplux.toml: the CI corners plus ss_cold with low passives (ss_cold_rc_
 with high passives (ff_hot_rc_high), and ff_hot with the aux rail at 1.1 V (ff_hot_low_aux).
 `crossing-blocks` runs each block's shortest bench there, and `crossing-harvester` runs the
 harvester at 1 uW with the photodiode's maximum-power point at 0.2 V and at 0.5 V at each CI
-corner. Logs land in build/crossing/.
+corner. `crossing-inside` (`make -j6`) runs it with the maximum-power point at 0.28 V and at
+0.35 V, inside the range, against rows of the project's own in crossing/hiplux.toml (25% at
+every corner, 35% at tt). Logs land in build/crossing/.
 
-`make -j2 crossing-blocks` and `make -j3 crossing-harvester` were run on commit 0e4b5a3
-(schematic; the trim bench at the nominal sample only). The block results:
+`make -j2 crossing-blocks` was run on commit 0e4b5a3 (schematic; the trim bench at the nominal
+sample only). The block results:
 
 | Bench, figure | ss_cold_rc_low | ff_hot_rc_high | ff_hot_low_aux |
 |---|---|---|---|
 | photodiode, I-V error against the kit device | 0.12% | 0.07% | 0.07% |
-| alwayson, p_nw and standby_nw | 1.14 and 1.14 nW | 48.4 and 50.7 nW (missed) | 48.4 and 50.7 nW (missed) |
+| alwayson, p_nw and standby_nw, reference's main branch off | 1.14 and 1.14 nW | 48.4 and 50.7 nW (missed) | 48.4 and 50.7 nW (missed) |
 | latch, dim and brown-out clears | 0 and 1 | 0 and 1 | 0 and 1 |
 | vlvh_levels, brown-out margin under the dim VL | 0.140 V | 0.220 V | 0.220 V |
 | ramp, WR2 edges and main-enable clears | 0 and 0 (missed) | 0 and 0 (missed) | 0 and 0 (missed) |
 | auxstart, VH time and tracking | 9.62 ms, +48.3 mV (missed) | no VH within 30 ms (missed) | no VH within 30 ms, VAUX 1.07 V (missed) |
 | trim, worst trimmed and untrimmed error | 3.5 and 36.9 mV | 1.6 and 66.2 mV | 1.6 and 66.1 mV |
 
-The harvester at 1 uW, with the photodiode sized for its maximum-power point at 0.2 V and at
-0.5 V (efficiency bench, from 0 V):
+`make -j3 crossing-harvester` was run on the working tree of 27d293c (schematic with the
+extracted bank). The harvester at 1 uW, with the photodiode sized for its maximum-power point
+at 0.2 V and at 0.5 V (efficiency bench, from 0 V):
 
 | Corner | Maximum-power point 0.2 V | Maximum-power point 0.5 V |
 |---|---|---|
-| tt | no figure: the main enable sets at 9.4 ms, then VAUX sags to 1.20 V with the aux pump running and never reaches VH again; mean VPD 0.259 V, almost no output | 49.8%, mean VPD 0.386 V (-114 mV), region read 5 against 4 |
-| ss_cold | no figure: VPD sits at 0.256 V, under the aux clock's burst-stop release, and VAUX stays at 0.27 V | -25.4%: current flows back out of the reservoir; mean VPD 0.539 V (+39 mV), VAUX falls to 0.98 V in a 0.26 ms window |
-| ff_hot | no figure: VAUX reaches only 0.68 V in 25 ms | 28.6%, mean VPD 0.313 V (-188 mV) |
+| tt | no figure: the main enable sets at 9.4 ms, then VAUX stays under VH with one aux restart in 25 ms; mean VPD 0.258 V | 49.4%, mean VPD 0.386 V (-114 mV), region read 5 against 4 |
+| ss_cold | no figure: VPD sits at 0.256 V, under the aux clock's burst-stop release, and VAUX stays at 0.27 V | 31.8%, mean VPD 0.478 V (-22 mV), region read 4 against 5 |
+| ff_hot | no figure: VAUX reaches only 0.71 V in 25 ms | 28.5%, mean VPD 0.312 V (-188 mV) |
 
-Every case with its maximum-power point at 0.2 V fails, and at 0.5 V the main clock loads the
-photodiode far below its maximum-power point at tt and ff_hot, and the reservoir discharges
-into the macro at ss_cold. These stand on the pending list (crossing_runs). The block misses
-are the same as at the CI corners (ramp, aux-only tracking at ss_cold, the ff_hot cold start,
-always-on draw and standby) and stand there too.
+`make -j6 crossing-inside` was run on the working tree of 27d293c (schematic with the extracted
+bank):
+
+| Corner | Maximum-power point 0.28 V | Maximum-power point 0.35 V |
+|---|---|---|
+| tt | -3.6%, mean VPD 0.340 V (+60 mV), region read 4 against 3 | 50.4%, mean VPD 0.388 V (+37 mV) |
+| ss_cold | no figure: one aux restart in 25 ms, so no whole aux cycle | 9.8%, mean VPD 0.413 V (+63 mV) |
+| ff_hot | 32.3%, mean VPD 0.321 V (+40 mV) | 42.8%, mean VPD 0.330 V (-21 mV) |
+
+At 1 uW the harvester therefore fails the efficiency row with the maximum-power point at 0.2 V
+at every corner, at 0.28 V at tt and ss_cold, and at 0.35 V at ss_cold. With it at 0.5 V the
+row is met, although the main clock loads the photodiode far under its maximum-power point at
+tt and ff_hot. The main clock follows VPD alone, so a photodiode whose maximum-power point lies
+under the bench photodiode's is left near open circuit, and the WR2 and WR3 pumps cannot take 1
+uW in the dim window (doc/failures/efficiency-photodiode-area.md). These stand on the pending
+list (crossing_runs and efficiency_inside). The block misses are the same as at the CI corners
+(ramp, aux-only tracking at ss_cold, the ff_hot cold start, always-on draw and standby) and
+stand there too.
 
 ## Files
 

@@ -136,6 +136,11 @@ co-simulation, and the harvester benches set them from the trim search.
 | Temperature | 0 to 70 C |
 | Corners | tt (27 C), ss_cold (0 C), ff_hot (70 C) |
 
+The range of the maximum-power point is not yet met at 1 uW. The harvester fails the efficiency
+limit with the maximum-power point at 0.2 V at every corner, at 0.28 V at tt and ss_cold, and
+at 0.35 V at ss_cold, because the main clock follows VPD alone and so suits a photodiode of the
+bench photodiode's area (crossing runs in the README).
+
 ## Results
 
 Every row at every corner, the worst over mismatch samples where a row has them. In the View
