@@ -8,7 +8,8 @@ vpdsrc pdsrc 0 pwl(0 0 1m 0.42 5m 0.42 6m 0.22 16m 0.45)
 rpd pdsrc vpd 1k
 vbright brightsrc 0 0
 
-* detectors released once the rail is up, as the main enable does in the macro
+* detectors and the reference's main branch released once the rail is up, both on the
+* main enable as in the macro
 vready readysrc 0 pwl(0 0 1.5m 0 1.51m 1.3)
 rready readysrc ready 10k
 rbright brightsrc bright 10k
@@ -26,7 +27,7 @@ xbank vpd taps taps taps taps cal_sel half load
 + wr0 wr1 wr2 wr3 vaux_bank 0 ready detector_bank
 vmbank vaux vaux_bank 0
 
-xiref vpd vaux 0 vbn_aux vbn_main 0 iref_tune
+xiref vpd vaux ready vbn_aux vbn_main 0 iref_tune
 vmvlvh vaux vaux_vlvh 0
 xvlvh vaux_vlvh bright above_vl above_vh above_min 0 vlvh_detector
 

@@ -201,6 +201,9 @@ From the sign-off run of 1ff5843 (schematic and extracted views as the View colu
 
 <!-- end of generated table -->
 
+The efficiency rows use the bench photodiode of 2e6 units, whose maximum-power point at 1 uW
+lies at 0.395 V at tt, 0.465 V at ss_cold and 0.290 V at ff_hot.
+
 ## Curves
 
 The plots are made by `make datasheet` (hiplux/datasheet.py) from the same sign-off run as the
