@@ -76,8 +76,8 @@ bank runs on its extraction (capacitance only).
 
 ## Results
 
-All figures here are from the sign-off run of 1ff5843: `.ci/run` in a fresh clone with
-../shared beside it and an empty HOME, eight cores, 66.2 minutes and 376.6 CPU minutes of user
+All figures here are from the sign-off run of 32ff4db: `.ci/run` in a fresh clone with
+../shared beside it and an empty HOME, eight cores, 62.4 minutes and 355.8 CPU minutes of user
 time (`time .ci/run`), over the budget of 60 minutes and 200 CPU minutes (ci_time on the
 pending list). doc/datasheet.md holds every row at every corner from the same run. Every bench ran on the
 extracted detector bank (capacitance only); the other blocks are schematics, so the sign-off
@@ -103,8 +103,8 @@ build/signoff/hiplux/spec/table.md.
 | LD370 error after trim, worst of 16 (trim.err370_mv) | within 10 mV | +4.1 mV | -7.1 mV | +5.8 mV |
 | LD420 error after trim, worst of 16 (trim.err420_mv) | within 10 mV | -6.4 mV | -7.7 mV | -6.2 mV |
 | Largest untrimmed error, worst of 16 (trim.untrimmed_mv) | printed | 11 mV | 49 mV | 78 mV |
-| Always-on draw, VAUX 1.3 V, VPD 0.42 V (alwayson.p_nw) | at most 10 nW at tt | 4.29 nW | not run | 46.84 nW |
-| Standby with control and latches (alwayson.standby_nw) | at most 13 nW at ff_hot (own) | 4.3 nW | not run | 49.1 nW |
+| Always-on draw, VAUX 1.3 V, VPD 0.42 V, main enable on (alwayson.p_nw) | at most 10 nW at tt | 8.43 nW | not run | 60.53 nW |
+| Standby with control and latches (alwayson.standby_nw) | at most 13 nW at ff_hot (own) | 8.44 nW | not run | 62.80 nW |
 | Highest VAUX at 10 uW (auxmax.vaux_max_v) | at most 1.95 V | 1.78 V | 1.88 V | 1.67 V |
 | Main-enable clears in dim cycles and in a brown-out (latch) | 0 and at least 1 (own) | 0 and 1 | 0 and 1 | 0 and 1 |
 | Brown-out level under the dim VL, falling (vlvh_levels.min_margin_v) | at least 0.1 V (own) | 0.160 V | 0.140 V | 0.220 V |
@@ -199,10 +199,11 @@ sign-off run named under Results.
 Each run is one ngspice thread, and its minutes are read as the time from its start to its
 end in the sign-off run of 3700226 (model, cosim, cal_clock and cal_header: the sign-off run of
 1ff5843), so on a loaded machine they are about its CPU minutes. The two configurations run side
-by side; the whole `.ci/run` of 1ff5843 took 66.2 minutes on eight cores and 376.6 CPU minutes,
-In that run the longest single runs were the efficiency run at ss_cold (35.8 minutes) and the
-aux-rail run at ss_cold (24.0 minutes), which the tool started only after the trim runs; in the
-less loaded run of 3700226 they took 25.6 and 18.6 minutes.
+by side; the whole `.ci/run` of 32ff4db took 62.4 minutes on eight cores and 355.8 CPU minutes.
+In that run the longest single runs were the efficiency run at ss_cold (about 32 minutes) and
+the aux-rail run at ss_cold (about 22 minutes, both read from the times of their run folders'
+files), which the tool started only after the trim runs; in the less loaded run of 3700226
+they took 25.6 and 18.6 minutes.
 
 The trim bench also prints the worst trimmed error with its sign (err_worst_mv). In the drawn
 bank's own configuration, signoff/detector_bank.toml, it runs on the extracted bank alone, with
