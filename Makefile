@@ -87,34 +87,24 @@ CROSSING_CORNERS := ss_cold_rc_low ff_hot_rc_high ff_hot_low_aux
 CROSSING_BENCHES := photodiode alwayson latch vlvh_levels ramp auxstart trim
 CROSSING_BLOCKS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossing/%.$(corner).log))
 CROSSING_HARVESTER := $(foreach corner,tt ss_cold ff_hot,build/crossing/efficiency_range.$(corner).log)
+CROSSING_INSIDE := $(foreach corner,tt ss_cold ff_hot,build/crossing/efficiency_inside.$(corner).log)
 
 crossing: crossing-blocks crossing-harvester crossing-inside
 crossing-blocks: $(CROSSING_BLOCKS)
 crossing-harvester: $(CROSSING_HARVESTER)
-
-# a run that misses a row still leaves its log, which the README records; each run has its
-# own folder, so that make -j can run one bench at several corners
-build/crossing/efficiency_range.%.log: netlists
-	@mkdir -p $(dir $@)
-	-signoff sim crossing/hiplux.toml efficiency --corner $* --at vmpp=0.2,0.5 \
-	  --out build/crossing/efficiency_range.$* > $@ 2>&1
-	@tail -n 12 $@
-
-# the harvester at 1 uW with the maximum-power point inside the range, one run a corner and
-# point (make -j6 crossing-inside)
-INSIDE_VMPP := 0.28 0.35
-CROSSING_INSIDE := $(foreach corner,tt ss_cold ff_hot,$(INSIDE_VMPP:%=build/crossing/efficiency_inside.$(corner).%.log))
-
 crossing-inside: $(CROSSING_INSIDE)
 
-define inside_run
-build/crossing/efficiency_inside.$(1).$(2).log: netlists
-	@mkdir -p $$(dir $$@)
-	-signoff sim crossing/hiplux.toml efficiency --corner $(1) --at vmpp=$(2) \
-	  --out build/crossing/efficiency_inside.$(1).$(2) > $$@ 2>&1
-	@tail -n 12 $$@
-endef
-$(foreach corner,tt ss_cold ff_hot,$(foreach vmpp,$(INSIDE_VMPP),$(eval $(call inside_run,$(corner),$(vmpp)))))
+# a run that misses a row still leaves its log, which the README records; each run has its
+# own folder, so that make -j can run one bench at several corners. The harvester runs at the
+# ends of the maximum-power range and at two points inside it.
+build/crossing/efficiency_range.%.log: VMPP := 0.2,0.5
+build/crossing/efficiency_inside.%.log: VMPP := 0.28,0.35
+
+build/crossing/efficiency_%.log: netlists
+	@mkdir -p $(dir $@)
+	-signoff sim crossing/hiplux.toml efficiency --corner $(subst .,,$(suffix $*)) --at vmpp=$(VMPP) \
+	  --out $(basename $@) > $@ 2>&1
+	@tail -n 12 $@
 
 build/crossing/%.log: netlists
 	@mkdir -p $(dir $@)

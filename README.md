@@ -242,7 +242,7 @@ crossing/hiplux.toml: the CI corners plus ss_cold with low passives (ss_cold_rc_
 with high passives (ff_hot_rc_high), and ff_hot with the aux rail at 1.1 V (ff_hot_low_aux).
 `crossing-blocks` runs each block's shortest bench there, and `crossing-harvester` runs the
 harvester at 1 uW with the photodiode's maximum-power point at 0.2 V and at 0.5 V at each CI
-corner. `crossing-inside` (`make -j6`) runs it with the maximum-power point at 0.28 V and at
+corner. `crossing-inside` (`make -j3`) runs it with the maximum-power point at 0.28 V and at
 0.35 V, inside the range, against rows of the project's own in crossing/hiplux.toml (25% at
 every corner, 35% at tt). Logs land in build/crossing/.
 
@@ -269,8 +269,8 @@ at 0.2 V and at 0.5 V (efficiency bench, from 0 V):
 | ss_cold | no figure: VPD sits at 0.256 V, under the aux clock's burst-stop release, and VAUX stays at 0.27 V | 31.8%, mean VPD 0.478 V (-22 mV), region read 4 against 5 |
 | ff_hot | no figure: VAUX reaches only 0.71 V in 25 ms | 28.5%, mean VPD 0.312 V (-188 mV) |
 
-`make -j6 crossing-inside` was run on the working tree of 27d293c (schematic with the extracted
-bank):
+The six crossing-inside cases were run on the working tree of 27d293c, one `signoff sim` a
+corner and point (schematic with the extracted bank):
 
 | Corner | Maximum-power point 0.28 V | Maximum-power point 0.35 V |
 |---|---|---|

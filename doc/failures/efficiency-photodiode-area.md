@@ -1,8 +1,8 @@
 # efficiency: a photodiode whose 1 uW maximum-power point lies low is left near open circuit
 
 The crossing configuration runs the harvester at 1 uW with photodiodes sized so that their
-maximum-power point lies at 0.28 V and at 0.35 V (`make -j6 crossing-inside`, schematic with
-the extracted bank, on the working tree of 27d293c):
+maximum-power point lies at 0.28 V and at 0.35 V (`make crossing-inside`, one `signoff sim` a
+corner and point, schematic with the extracted bank, on the working tree of 27d293c):
 
 | Corner | 0.28 V | 0.35 V |
 |---|---|---|
@@ -38,10 +38,10 @@ to 3 ms) shows what follows:
 | Region, VPD | Main clock | Current from VPD | Needed at 1 uW |
 |---|---|---|---|
 | WR2, 0.28 V, as built | 1.1 kHz | 0.05 uA | 3.6 uA |
-| WR2, 0.28 V, attempt 1 | 58 kHz | 0.33 uA | 3.6 uA |
+| WR2, 0.28 V, attempt 2 | 58 kHz | 0.33 uA | 3.6 uA |
 | WR3, 0.34 V, as built | 6.6 kHz | 0.32 uA | 2.9 uA |
-| WR3, 0.34 V, attempt 1 | 185 kHz | 0.58 uA | 2.9 uA |
-| WR3, 0.34 V, attempt 2 | 185 kHz | 0.92 uA | 2.9 uA |
+| WR3, 0.34 V, attempt 2 | 185 kHz | 0.58 uA | 2.9 uA |
+| WR3, 0.34 V, attempt 3 | 185 kHz | 0.92 uA | 2.9 uA |
 
 ## Attempts
 
@@ -74,7 +74,7 @@ reference: at the nanoamperes that fit the always-on budget that is over 100 MOh
 a scratch run of the averaged model (its modules and the model bench's parameters at each
 corner) with such a law, the 0.28 and 0.35 V photodiodes reach 47 to 62% at tt and ss_cold, but
 the bench photodiode at 50 and 100 nW falls to VPD near 0.25 V with 30 to 37%, and a law 30%
-too strong pulls even the 1 uW bench photodiode down to that level. Closing these rows needs a
-main pump whose low regions carry 1 uW in the dim window, a reference whose draw does not
-follow one photodiode area, and the R40 decode hold, which is more than a change of the
-clock law.
+too strong pulls even the 1 uW bench photodiode down to that level. No fix is built, so
+the rows stand on the pending list. Closing them needs a main pump whose low regions carry
+1 uW in the dim window, a reference whose draw does not follow one photodiode area, and the
+R40 decode hold, which is more than a change of the clock law.
